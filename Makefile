@@ -3,9 +3,9 @@ CELLS := stack mirror sncd comparator gate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/leiharvestgate.toml
 
-.PHONY: all deps netlists test cycle signoff results clean
+.PHONY: all deps netlists layout test cycle signoff results crossings clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -14,6 +14,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# Magic writes the generated device cells beside the GDS, so it runs in its own folder
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := stack mirror sncd
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/draw.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/draw.tcl > draw.log 2>&1
+	@grep '^drawn' build/layout/draw.log
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "layout: no $$cell.gds, see build/layout/draw.log"; exit 1; }; done
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
@@ -30,8 +42,12 @@ cycle: deps netlists
 results:
 	python3 tools/results_table.py build/signoff/leiharvestgate
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# Crossing corners outside CI; writes doc/crossings.md
+crossings: netlists layout
+	python3 tools/crossings.py

@@ -8,7 +8,9 @@
 .option num_threads=1 gmin=1e-13 abstol=1e-16 method=gear
 
 * HARVESTER AND STORAGE
-iharvest 0 store 5n
+* The harvester rests while FIRE is up, so that VIN stands still in the last hold
+* and the IP's own current shows there.
+bharvest 0 store i = 5n/(1 + exp((v(fire) - 0.5*v(store))/0.02))
 rshunt store 0 10g
 cstore store 0 10n
 vsin store vin 0

@@ -5,7 +5,7 @@
 * run at tens of picoamps. gmin is 1e-13, not 1e-15: below 1e-13 Newton fails at
 * some fire edges (3 of 23 cycle runs at 1e-14), and 0.1 pA per volt on the few
 * junctions of TAIL and the latch nodes is under 1% of their currents.
-.option num_threads=1 gmin=1e-13 abstol=1e-16 method=gear
+.option num_threads=1 gmin=1e-13 abstol=1e-16 method=gear rshunt=1e14
 .param rlow=10k rhigh=1e12
 
 * HARVESTER AND STORAGE
@@ -26,7 +26,7 @@ cload vout 0 3.3n
 rload vout 0 47k
 
 .control
-save v(store) v(vout) v(fire) v(xdut.xgate.pg) i(vsin) i(vsout)
+save v(store) v(vout) v(fire) v(xdut.xgate.pg) v(xdut.xcomparator.s) i(vsin) i(vsout)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -87,7 +87,8 @@ foreach range 0 1
   let pg = v(xdut.xgate.pg)
   let iin = i(vsin)
   let iout = i(vsout)
-  wrdata $file vin vout fire pg iin iout
+  let s = v(xdut.xcomparator.s)
+  wrdata $file vin vout fire pg iin iout s
 end
 .endc
 .end

@@ -22,12 +22,14 @@ cload out 0 3.3n
 rload out 0 47k
 
 .control
-save v(vin) v(fire) i(vsin)
+save v(vin) v(fire) v(out) i(vsin)
 
 * The first run finds the fire level on a ramp at 0.5 V/s, read 1 ms before FIRE
-* starts to rise, because the closing gate pulls VIN down through the 1 kOhm source.
-* The second ramps to 90% of it in the same time, holds, and averages the current
-* over the last 0.5 s.
+* starts to rise, because the closing gate pulls VIN down through the 1 kOhm source,
+* and the largest current drawn on the way up, the decision included. The second
+* run starts again from 0 V, ramps to 90% of the level in the same time, holds, and
+* averages the current over the last 0.5 s. Its window must find FIRE low and VOUT
+* near 0, since 90% of the level lies above the sampled release level.
 foreach range 0 1
   if $range = 1
     alterparam rlow=1e12
@@ -48,12 +50,18 @@ foreach range 0 1
   option gmin=1e-13
   stop when v(fire) > 0.5
   tran 1m $&ttop 0 5m uic
+  let tfire = -1
   meas tran tfire when v(fire)=0.05 rise=1
-  let tbefore = tfire - 1m
-  meas tran vfire find v(vin) at=$&tbefore
-  if vfire > 0
+  if tfire > 0
+    let tbefore = tfire - 1m
+    meas tran vfire find v(vin) at=$&tbefore
+    let tramp = tfire - 10u
+    meas tran iramp max i(vsin) from=0.1 to=$&tramp
     set level = $&vfire
+    let inamp = iramp*1e9
+    set ramp = $&inamp
     let v90 = 0.9*vfire
+    set level90 = $&v90
     let t90 = 2*v90
     let tend = t90 + 1.5
     let tstart = tend - 0.5
@@ -66,13 +74,22 @@ foreach range 0 1
     option gmin=1e-15
     tran 1m $&tend 0 5m uic
     meas tran iavg avg i(vsin) from=$from to=$to
+    meas tran firemax max v(fire) from=$from to=$to
+    meas tran voutmax max v(out) from=$from to=$to
     let ipa = iavg*1e12
+    echo "window check: FIRE at most $&firemax V, VOUT at most $&voutmax V"
+    if firemax > 0.1*$level90 or voutmax > 0.02
+      echo "idle: the 90% window is not idle, so its current is not the idle current"
+      quit 1
+    end
     if $range = 1
       echo "fire level for the idle point, range H: $level V"
       echo "iq_h_pa = $&ipa"
+      echo "iramp_h_na = $ramp"
     else
       echo "fire level for the idle point, range L: $level V"
       echo "iq_l_pa = $&ipa"
+      echo "iramp_l_na = $ramp"
     end
   else
     echo "idle: no fire found on the ramp of range $range"

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and reviewed again later by reading the plan and
-the specification. Each finding below was worked as a concrete case. The table keeps the failing case,
+the specification. Rows M1 to M4 are findings measured on the first whole circuit, and V1 to V5 the
+review of the second version of the plan. Each finding below was worked as a concrete case. The table keeps the failing case,
 its severity, what the design does about it and the run that now covers it. Figures named in the last
 column are printed by the benches under ``signoff``. Figures quoted in the table are from the sign-off run
 named in the README's results table.
@@ -77,9 +78,9 @@ named in the README's results table.
        about 100 us, and a load applied later finds an unboosted latch that releases far too low.
        A 2.2 uF to 0.7 uF hand-over also outlasts the one-shot.
      - Misses a locked row in the two-stage use
-     - Not fixed yet. BOOST must restart when VIN falls fast while FIRED is high and hold until release.
-       The two release cases are on the pending list.
-     - Pending: ``release_after_oneshot``, ``release_two_stage``
+     - The second version releases on a sampled capacitor ratio, biased after the one-shot by a fall
+       detector and a trickle (findings M1 and V2 below).
+     - ``late_release``, ``late_hold_release``, ``two_stage_release``
    * - C2
      - The start-up VOUT row reads a 47 kOhm load, so a gate that leaks 2 nA during the ramp shows only
        0.1 mV there.
@@ -95,3 +96,69 @@ named in the README's results table.
        never timed. The drop bench, with VIN forced, times every closing edge in full and fails an
        incomplete one.
      - ``gate_edge_forced`` row, ``cycle.edge_incomplete``, ``tests/test_cycle.py``
+   * - M1
+     - Cycle bench at tt. VIN falls 11 mV/us as the gate closes, and the boosted picoamp latch lets
+       the gate open only when the one-shot ends, 31% (L) and 39 to 40% (H) below fire.
+     - Blocks the function
+     - The release no longer goes through the picoamp path. VIN is sampled onto C_S at the fire and
+       C_K is then switched onto it, so S = 0.88 of the fire level. A release comparator biased only
+       while fired resets FIRED once VIN falls below S. The boost and hysteresis legs and C_D are gone.
+     - ``release_l``, ``release_h``, ``release_step_l``, ``release_step_h``,
+       ``comparator_release_delay``, ``sampler_ratio``, ``overshoot_l``, ``overshoot_h``
+   * - M2
+     - Slow_cold. The comparator's first stage, fed by femtoamp copies of the latch loads, fired 0 to
+       0.17 s after the latch swapped, and in range H drew the whole 5 nA harvest at 1.506 V.
+     - Blocks the function
+     - A first stage whose every current path is bounded, with positive feedback so that DEC snaps.
+     - ``comparator_decision``, ``comparator_ramp_current``, ``ramp_current_l``, ``ramp_current_h``,
+       ``fire_repeat_l``, ``fire_repeat_h`` and every ``_corners`` row of the cycle bench
+   * - M3
+     - Accumulate bench. The gate driver's bias ran for as long as DRV was high, 2.4 to 4 nC a fire
+       with a full second stage.
+     - Misses a project row
+     - The driver draws bias only while BOOST is high. After it the gates are held at VSS by a
+       static pull-down.
+     - ``charge_fired_full_stage``, ``hold_current``
+   * - M4
+     - A row with samples is judged on the tt samples only, so ``cycles_h`` passed while range H
+       never fired at slow_cold.
+     - Hides a fault
+     - The cycle bench's figures are held again at every corner by the ``_corners`` rows. The cycle
+       post script prints every figure it can, so a range with no fire leaves the other range's
+       figures in the report.
+     - ``cycles_l_corners`` to ``startup_fire_corners``, ``tests/test_cycle.py``
+   * - V1
+     - Range L at tt. A microsecond RST ends while DEC is still high and the sense copy is still 0.6
+       to 0.97 of the trip current, so FIRED sets again and the gate closes 1 to 5 more times.
+     - Blocks the function
+     - RST lasts 1 to 10 ms and resets both the latch and DEC. FIRED cannot set while it is high.
+     - ``latch_reset_l``, ``latch_reset_h`` (latch bench, VIN from the fire level to 88% of it in
+       20 us, a 1 ms RST, the latch held reset for 100 ms after it), ``chatter``, ``chatter_corners``
+   * - V2
+     - A full second stage holds the gate closed. The off nMOS that held C_K at VSS leaks S down by
+       up to 1.4 V/s at ff 70 C, and a radio load after 0.3 s finds no release.
+     - Blocks the function in two-stage use
+     - C_K is held at VSS through two stacked switches whose middle node is pulled to VIN while
+       fired, and every other diffusion on S sits in a well at VIN, so S can only drift upward.
+     - ``hold_drift``, ``late_hold_release`` (late bench, 10 s hold), ``late_release``,
+       ``two_stage_release``
+   * - V3
+     - 2 x 500 um cannot carry 20 uA at the slow_cold range L release of 0.871 V.
+     - Misses a locked row
+     - The pair is 2 x 1000 um at L = 0.35 um with 1 um fingers, sized from the ss 0 C column.
+     - ``gate_drop_l``, ``gate_drop_h``, the drop bench in ``doc/crossings.md``
+   * - V4
+     - In range H a closing ramp referenced to VSS lets VIN fall 40 to 210 mV/us through the
+       release level.
+     - Misses a locked row
+     - The closing ramp is set through a Miller capacitor from the gates to VOUT, so that VIN's slope
+       at the release level stays near 10 to 20 mV/us.
+     - ``overshoot_l``, ``overshoot_h``, ``release_h``, gate block bench
+       (``gate_vin_slope_h_mv_us``)
+   * - V5
+     - The idle bench, worded as a single run, would have read the fired state at 90% of the fire
+       level, which lies above S.
+     - Wording
+     - The 90% point is a second run from 0 V, and the bench stops with an error unless FIRE is low
+       and VOUT under 20 mV in its window.
+     - ``iq_l``, ``iq_h`` and their typical and hot rows

@@ -3,10 +3,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # allow running as a script
 
-from measure.events import (MeasureError, charges, count_chatter, event_lines, figure, fire_events,
-                            hysteresis_pct, pg_edges, read_waveform, run, startup_window)
+from measure.events import (charges, count_chatter, event_lines, figure, fire_events, hysteresis_pct,
+                            overshoot_pct, pg_edges, read_waveform, repeat_pct, run, startup_window)
 
-COLUMNS = ("time", "vin", "vout", "fire", "pg", "iin", "iout")
+COLUMNS = ("time", "vin", "vout", "fire", "pg", "iin", "iout", "s")
 RANGES = ("l", "h")
 
 
@@ -24,6 +24,10 @@ def report(folder):
         for event in complete:
             yield figure(f"hyst_{name}_pct", hysteresis_pct(event))
         yield figure(f"cycles_{name}", len(complete))
+        if len(events[name]) > 1:
+            yield figure(f"fire_repeat_{name}_pct", repeat_pct(events[name]))
+        for event in complete:
+            yield figure(f"overshoot_{name}_pct", overshoot_pct(waves[name], event))
 
     yield figure("chatter", sum(count_chatter(waves[name], events[name]) for name in RANGES))
 
@@ -50,9 +54,11 @@ def report(folder):
             yield figure("charge_handed_nc", handed * 1e9)
 
     # SEPARATION
-    for name in RANGES:
-        if not events[name]:
-            raise MeasureError(f"sep_v: no fire in cycle_{name}.txt")
+    # A range with no fire leaves sep_v unprinted, so its row fails by the missing figure.
+    silent = [name for name in RANGES if not events[name]]
+    if silent:
+        yield f"sep_v not measured: no fire in {', '.join(f'cycle_{name}.txt' for name in silent)}"
+        return
     lowest_h = min(event["fire_v"] for event in events["h"])
     highest_l = max(event["fire_v"] for event in events["l"])
     yield figure("sep_v", lowest_h - highest_l)

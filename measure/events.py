@@ -143,6 +143,19 @@ def hysteresis_pct(event):
     return 100 * (event["fire_v"] - event["release_v"]) / event["fire_v"]
 
 
+def repeat_pct(events):
+    """Second fire level against the first, in % of the first."""
+    first, second = events[0]["fire_v"], events[1]["fire_v"]
+    return 100 * abs(second - first) / first
+
+
+def overshoot_pct(wave, event):
+    """The sampled level s less vin at the release, in % of the fire level."""
+    time = wave["time"]
+    s = float(np.interp(event["release"], time, wave["s"]))
+    return 100 * (s - event["release_v"]) / event["fire_v"]
+
+
 def count_chatter(wave, events):
     """Fires beyond the first per rise of vin through v_mid, plus fires with no such rise before them."""
     if not events:

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import accumulate
@@ -66,3 +67,33 @@ def test_script_fails_on_nan(tmp_path):
     process = run_script("accumulate", folder=tmp_path)
     assert process.returncode == 1
     assert "accumulate.txt:102: value is not finite" in process.stderr
+
+
+# HOLD
+
+def test_hold_current_after_the_last_fire(tmp_path):
+    result = figures(accumulate.report(write_run(tmp_path)))
+    assert result["acc_hold_pa"] == pytest.approx([QUIESCENT * 1e12], rel=1e-6)
+
+
+def test_hold_current_reads_only_the_window(tmp_path):
+    # 1 nA more for 10 ms inside the window, and 5 nA more just before it
+    wave, fires, _ = trip_run(CYCLES, tail=0.1, extra={"pg": LAG, "vout": BUMP})
+    start = fires[-1]
+    bumps = [(start + 0.04, 0.0), (start + 0.0400001, 5e-9), (start + 0.0499, 5e-9), (start + 0.04991, 0.0),
+             (start + 0.06, 0.0), (start + 0.0600001, 1e-9), (start + 0.07, 1e-9), (start + 0.0700001, 0.0)]
+    wave["iin"] = wave["iin"] + np.interp(wave["time"], *zip(*bumps))
+    write_wave(tmp_path / "accumulate.txt", wave)
+    result = figures(accumulate.report(tmp_path))
+    assert result["acc_hold_pa"] == pytest.approx([150 + 1000 * 0.01 / 0.05], rel=1e-3)
+
+
+def test_open_gate_prints_no_hold_current(tmp_path):
+    lines = list(accumulate.report(write_run(tmp_path, cycles=[(1.1, 0.968), (1.12, 0.99)])))
+    assert "acc_hold_pa" not in figures(lines)
+    assert "acc_hold_pa not measured: the gate is open at the end of the run" in lines
+
+
+def test_short_hold_fails(tmp_path):
+    with pytest.raises(MeasureError, match="acc_hold_pa: run ends 0.03 s after the last fire"):
+        list(accumulate.report(write_run(tmp_path, tail=0.03)))

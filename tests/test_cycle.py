@@ -5,7 +5,7 @@ import pytest
 
 from measure import cycle
 from measure.events import MeasureError
-from waves import LOAD, QUIESCENT, figures, run_script, trip_run, write_wave
+from waves import CYCLE_COLUMNS, LOAD, OVERSHOOT, QUIESCENT, figures, run_script, trip_run, write_wave
 
 CASES = Path(__file__).resolve().parent / "cases"
 L_CYCLES = [(1.1, 0.968), (1.09, 0.95)]
@@ -15,8 +15,8 @@ H_CYCLES = [(1.45, 1.276), (1.44, 1.26)]
 def write_ranges(folder, low=L_CYCLES, high=H_CYCLES, low_options=None, high_options=None):
     low_wave, _, _ = trip_run(low, **(low_options or {}))
     high_wave, _, _ = trip_run(high, **(high_options or {}))
-    write_wave(folder / "cycle_l.txt", low_wave)
-    write_wave(folder / "cycle_h.txt", high_wave)
+    write_wave(folder / "cycle_l.txt", low_wave, CYCLE_COLUMNS)
+    write_wave(folder / "cycle_h.txt", high_wave, CYCLE_COLUMNS)
     return folder
 
 
@@ -60,16 +60,60 @@ def test_event_lines(tmp_path):
     assert "H fire 2 at 1.788 s, 1.4400 V" in lines
 
 
-def test_no_fire_reports_zero_cycles_then_fails_on_separation(tmp_path):
+def test_no_fire_in_one_range_leaves_the_other_measured(tmp_path):
     write_ranges(tmp_path, low=[])
-    lines = []
-    with pytest.raises(MeasureError, match="sep_v: no fire in cycle_l.txt"):
-        for line in cycle.report(tmp_path):
-            lines.append(line)
+    lines = list(cycle.report(tmp_path))
     result = figures(lines)
     assert result["cycles_l"] == [0]
     assert "fire_l_v" not in result
+    assert "sep_v" not in result
+    assert "sep_v not measured: no fire in cycle_l.txt" in lines
+    assert result["fire_h_v"] == pytest.approx([1.45, 1.44], abs=1e-5)
+    assert result["hyst_h_pct"] == pytest.approx([12.0, 12.5], abs=1e-3)
+    assert result["cycles_h"] == [2]
     assert result["startup_vout_v"] == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
+def test_no_fire_in_range_h_leaves_range_l_measured(tmp_path):
+    write_ranges(tmp_path, high=[])
+    lines = list(cycle.report(tmp_path))
+    result = figures(lines)
+    assert result["cycles_h"] == [0]
+    assert result["cycles_l"] == [2]
+    assert "sep_v not measured: no fire in cycle_h.txt" in lines
+
+
+# REPEAT AND OVERSHOOT
+
+def test_second_fire_against_first(tmp_path):
+    result = measure(write_ranges(tmp_path))
+    assert result["fire_repeat_l_pct"] == pytest.approx([100 * 0.01 / 1.1], rel=1e-4)
+    assert result["fire_repeat_h_pct"] == pytest.approx([100 * 0.01 / 1.45], rel=1e-4)
+
+
+def test_repeat_is_unsigned_in_both_orders(tmp_path):
+    low = [(1.09, 0.95), (1.1, 0.968)]
+    result = measure(write_ranges(tmp_path, low))
+    assert result["fire_repeat_l_pct"] == pytest.approx([100 * 0.01 / 1.09], rel=1e-4)
+
+
+def test_single_fire_prints_no_repeat(tmp_path):
+    result = measure(write_ranges(tmp_path, low=[(1.1, 0.968)]))
+    assert "fire_repeat_l_pct" not in result
+    assert "fire_repeat_h_pct" in result
+
+
+def test_overshoot_per_release(tmp_path):
+    result = measure(write_ranges(tmp_path))
+    assert result["overshoot_l_pct"] == pytest.approx([100 * OVERSHOOT] * 2, rel=1e-3)
+    assert result["overshoot_h_pct"] == pytest.approx([100 * OVERSHOOT] * 2, rel=1e-3)
+
+
+def test_overshoot_sign_follows_s(tmp_path):
+    # s held 2% of the fire level below the release level reads as a negative overshoot
+    low = {"extra": {"s": [(1.1, 0.0), (1.1001, -0.03 * 1.1), (1.233, -0.03 * 1.1), (1.2331, 0.0)]}}
+    result = measure(write_ranges(tmp_path, low_options=low))
+    assert result["overshoot_l_pct"][0] == pytest.approx(-2.0, rel=1e-3)
 
 
 # CHATTER
@@ -153,7 +197,7 @@ def test_script_without_folder_fails():
 
 @pytest.mark.parametrize("case, message", [
     ("garbled.txt", "cycle_h.txt:5: not a number: '3.0000O000e-03'"),
-    ("truncated.txt", "cycle_h.txt:7: 3 fields where the header has 7"),
+    ("truncated.txt", "cycle_h.txt:7: 3 fields where the header has 8"),
 ])
 def test_script_fails_on_bad_file(tmp_path, case, message):
     write_ranges(tmp_path)
@@ -176,7 +220,7 @@ def test_script_fails_on_missing_file(tmp_path):
 def test_script_fails_on_missing_column(tmp_path):
     wave, _, _ = trip_run(L_CYCLES)
     write_ranges(tmp_path)
-    write_wave(tmp_path / "cycle_l.txt", wave, ("time", "vin", "vout", "fire", "iin", "iout"))
+    write_wave(tmp_path / "cycle_l.txt", wave, ("time", "vin", "vout", "fire", "iin", "iout", "s"))
     process = run_script("cycle", folder=tmp_path)
     assert process.returncode == 1
     assert "cycle_l.txt: no column pg" in process.stderr

@@ -163,7 +163,7 @@ def test_reads_columns_by_name(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("garbled.txt", r"garbled.txt:5: not a number: '3.0000O000e-03'"),
-    ("truncated.txt", r"truncated.txt:7: 3 fields where the header has 7"),
+    ("truncated.txt", r"truncated.txt:7: 3 fields where the header has 8"),
 ])
 def test_fixed_bad_files(tmp_path, case, message):
     shutil.copy(CASES / case, tmp_path)

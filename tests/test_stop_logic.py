@@ -14,9 +14,15 @@ rpg VIN PG 1meg
 cpg PG VSS 1p
 .ends
 
+.subckt comparator VIN VSS
+rs VIN S 1meg
+cs S VSS 1p
+.ends
+
 .subckt leiharvestgate VIN VSS RSEL VOUT FIRE
 vfire FIRE VSS pwl({pwl})
 xgate VIN VSS gate
+xcomparator VIN VSS comparator
 rout VOUT VSS 1g
 .ends
 """

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "vin", "vout", "fire", "pg", "iin", "iout")
+CYCLE_COLUMNS = COLUMNS + ("s",)
 STEP = 1e-3            # coarse sample step (s)
 FIRE_EDGE = 1e-6       # FIRE moves from 0 to 50% of vin, and 50% to 100%, in this time
 CLOSE_DELAY = 0.5e-6   # pg starts to fall this long after a fire
@@ -13,6 +14,7 @@ OPEN_DELAY = 1e-6      # pg starts to rise this long after a release
 DROP = 0.01            # vin - vout while the gate is closed (V)
 LOAD = 2e-6            # iout while fired (A)
 QUIESCENT = 150e-12    # iin - iout (A)
+OVERSHOOT = 0.01       # s - vin at a release, as a share of the fire level
 
 
 def pwl(time, points):
@@ -70,6 +72,16 @@ def trip_run(cycles, slope=1.0, tail=0.1, closing=2.5e-6, opening=5e-6, extra=No
                 begin = release + OPEN_DELAY
                 gate_points += [(begin, 0.0), (begin + opening[index], 1.0)]
 
+    # SAMPLED LEVEL
+    # s follows vin until a fire and holds just above the release level while fired.
+    held = []
+    for index, fire in enumerate(fires):
+        fire_level = cycles[index][0]
+        if index < len(releases):
+            held.append((fire, releases[index], cycles[index][1] + OVERSHOOT * fire_level))
+        else:
+            held.append((fire, end, 0.88 * fire_level))
+
     # SAMPLES
     extra = extra or {}
     breakpoints = [point[0] for points in [vin_points, fire_points, gate_points, *extra.values()] for point in points]
@@ -88,6 +100,9 @@ def trip_run(cycles, slope=1.0, tail=0.1, closing=2.5e-6, opening=5e-6, extra=No
         "iin": iout + QUIESCENT,
         "iout": iout,
     }
+    wave["s"] = vin.copy()
+    for start, stop, level in held:
+        wave["s"][(time > start) & (time <= stop)] = level
     for name, points in extra.items():
         wave[name] = wave[name] + pwl(time, points)
     return wave, fires, releases

@@ -63,7 +63,8 @@ def main(run_folder):
         START,
         f"Run: `signoff run signoff/leiharvestgate.toml` on {stamp:%Y-%m-%d %H:%M} UTC, working tree at "
         f"commit {git('rev-parse', '--short', 'HEAD')}{' with uncommitted changes' if git('status', '--porcelain') else ''}. "
-        f"Verdict: {report['verdict']}. Every figure comes from the schematic netlists; no block is drawn yet.",
+        f"Verdict: {report['verdict']}. Stack, mirror and sncd are simulated from their extracted layouts, "
+        f"comparator and gate from their schematics, so a whole-circuit figure is from that mix.",
         "",
         *table,
         "",

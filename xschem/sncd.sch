@@ -6,9 +6,9 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=ISNS}
-C {opin.sym} -600 -360 0 0 {name=p3 lab=OUT1}
-C {opin.sym} -600 -340 0 0 {name=p4 lab=OUT2}
-C {ipin.sym} -600 -320 0 0 {name=p5 lab=BOOST}
+C {ipin.sym} -600 -360 0 0 {name=p3 lab=RST}
+C {opin.sym} -600 -340 0 0 {name=p4 lab=OUT1}
+C {opin.sym} -600 -320 0 0 {name=p5 lab=OUT2}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=ML L=0.5 W=80 nf=4 mult=1 ad=11.6 pd=81.16 as=17.4 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VIN}
@@ -172,45 +172,9 @@ C {lab_pin.sym} 700 880 0 0 {name=l106 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 740 910 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 880 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {series part of the unit} 760 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=MQ1B L=0.5 W=1.55 nf=1 mult=1 ad=0.4495 pd=3.68 as=0.4495 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 850 0 1 {name=l109 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 1060 880 0 0 {name=l110 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 880 0 0 {name=MRST L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 850 0 1 {name=l109 sig_type=std_logic lab=OUT2}
+C {lab_pin.sym} 1060 880 0 0 {name=l110 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1100 910 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 880 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {Q1 boost, about 24 units (latch bench)} 1120 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=MQ2B1 L=0.5 W=1.55 nf=1 mult=1 ad=0.4495 pd=3.68 as=0.4495 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 850 0 1 {name=l113 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1420 880 0 0 {name=l114 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1460 910 0 1 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 880 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {Q2 boost, same ratio as Q2} 1480 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 880 0 0 {name=MQ2B2 L=0.5 W=1.55 nf=1 mult=1 ad=0.4495 pd=3.68 as=0.4495 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 850 0 1 {name=l117 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1780 880 0 0 {name=l118 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 1820 910 0 1 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 880 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {Q2 boost, same ratio as Q2} 1840 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MQ2B3 L=0.5 W=1.55 nf=1 mult=1 ad=0.4495 pd=3.68 as=0.4495 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l121 sig_type=std_logic lab=B2}
-C {lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 20 1130 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1100 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {Q2 boost, same ratio as Q2} 40 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=MQ2B4 L=0.5 W=1.55 nf=1 mult=1 ad=0.4495 pd=3.68 as=0.4495 ps=3.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 1070 0 1 {name=l125 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 340 1100 0 0 {name=l126 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 380 1130 0 1 {name=l127 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 1100 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {Q2 boost, same ratio as Q2} 400 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=MSB1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1070 0 1 {name=l129 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 700 1100 0 0 {name=l130 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 740 1130 0 1 {name=l131 sig_type=std_logic lab=B1}
-C {lab_pin.sym} 740 1100 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {boost switch} 760 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=MSB2 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1100 1070 0 1 {name=l133 sig_type=std_logic lab=OUT2}
-C {lab_pin.sym} 1060 1100 0 0 {name=l134 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1100 1130 0 1 {name=l135 sig_type=std_logic lab=B2}
-C {lab_pin.sym} 1100 1100 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {boost switch} 1120 1145 0 0 0.2 0.2 {}
+T {reset switch, long so its leak stays under a Q unit} 1120 925 0 0 0.2 0.2 {}

@@ -38,15 +38,3 @@ C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {nMOS diode, mirror unit size} 1480 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CSEL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l21 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1800 30 0 0 {name=l22 sig_type=std_logic lab=N2}
-T {C_D, about 0.2 pF, TAIL capacitance in weak inversion} 1840 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 190 0 0 {name=l23 sig_type=std_logic lab=N2}
-C {lab_pin.sym} 0 250 0 0 {name=l24 sig_type=std_logic lab=N1}
-T {C_D, about 0.2 pF, TAIL capacitance in weak inversion} 40 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 220 0 0 {name=CN2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 190 0 0 {name=l25 sig_type=std_logic lab=N1}
-C {lab_pin.sym} 360 250 0 0 {name=l26 sig_type=std_logic lab=TAIL}
-T {C_D, about 0.2 pF, TAIL capacitance in weak inversion} 400 265 0 0 0.2 0.2 {}

@@ -1,88 +1,87 @@
-* leiharvestgate comparator hysteresis, delay and one-shot, behind the real latch
-* gmin and abstol sit below the default 1 pA floors, because the latch runs at picoamps.
-* gmin is 1e-13, at which Newton converges at the fire edges.
-.option num_threads=1 gmin=1e-13 abstol=1e-16 method=gear
-.param divert=0
+* leiharvestgate comparator decision, sampled release, one-shot and reset, behind the real latch
+* gmin and abstol sit below the default 1 pA floors, because the latch and the first stage run at picoamps.
+.option num_threads=1 gmin=1e-15 abstol=1e-16 method=gear
 
-* SUPPLY, WITH THE COMPARATOR'S OWN CURRENT SENSED
-vsup vin 0 pwl(0 0 0.2 1.1)
+* SUPPLY
+* VIN ramps from 0 V at 0.5 V/s, waits at 1.1 V for the idle reading, then ramps on.
+* A sticky flag set by FIRED lowers the ramp by 0.25 V, as the hand-over would. The
+* 10 nF on VIN makes that a fall of about 20 mV/us through the sampled level.
+vramp ramp 0 pwl(0 0 2.2 1.1 2.5 1.1 4.2 1.95)
+bsup vsrc 0 v = v(ramp) - 0.25*v(flag)
+rsup vsrc vin 1k
+cvin vin 0 10n
+vlatch vin vinlatch 0
 vcmp vin vincmp 0
+bflag 0 flag i = 1n*(1 + tanh((v(xdut.fired) - 0.6)/0.05))*(1 + tanh((0.9 - v(flag))/0.02))/4
+cflag flag 0 0.1p
+rflag flag 0 1e12
 
 * SENSE CURRENT AS THE MIRROR SINKS IT
-* A bench current feeds an nfet mirror with a boost leg switched by BOOST, so the
-* latch sees boosted currents while BOOST is high. The current ramps from 0.3 s.
-* About 10 us after FIRED rises, 90% of it is diverted within about 1 us; the
-* trigger is FIRED through a 10 us RC, so it needs no advance knowledge of the fire.
-isrc vin gsrcin pwl(0 0 0.3 0 1.3 400p)
-bdivert gsrc 0 i = {divert}*0.9*i(vsrcsense)*(1 + tanh((v(fdel) - 0.5*v(vin))/0.03))/2
-vsrcsense gsrcin gsrc 0
-rdel fired fdel 100meg
-cdel fdel 0 0.1p
+* It rises by e every 60 mV of VIN, as the string does, from 0.3 pA at 1.1 V.
+vbench top 0 2
+bsense top gsrc i = min(0.3p*exp((v(vin) - 1.1)/0.06), 10n)
 xmd gsrc gsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmc isns gsrc 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmb bs gsrc 0 0 sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
-xms isns boost bs 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LATCH AND COMPARATOR
-xsncd vin isns out1 out2 boost 0 sncd
-xdut vincmp out1 out2 fired firedb boost drv fire 0 comparator
+* STEP CONTROL
+* Edges of this source cap the time step at 10 us from 2.55 s on. Longer steps let the
+* predictor carry a slowly rising node across a bistable and land the latches in the
+* wrong state.
+vstep stepnode 0 pulse(0 1m 2.55 1u 1u 9u 20u)
+rstep stepnode 0 1meg
+
+* LATCH, COMPARATOR AND LOADS
+xsncd vinlatch isns rst out1 out2 0 sncd
+xdut vincmp out1 out2 rst boost drv fire 0 comparator
 cfire fire 0 1p
 cdrv drv 0 50f
+cboost boost 0 20f
 
 .control
-save v(vin) v(fire) v(fired) v(boost) v(drv) i(vcmp) v(fdel)
-
-* The idle current is read in a short run at gmin 1e-15, before any fire. The
-* next run finds the fire and the one-shot with the divert disabled. The last
-* arms the divert and times the release.
-option gmin=1e-15
-tran 100u 0.3 0 1m uic
-meas tran iq avg i(vcmp) from=0.25 to=0.3
-set iqval = $&iq
-option gmin=1e-13
-tran 100u 1.35 0 1m uic
-meas tran tfire when v(fired)=0.55 rise=1
+save v(vin) v(out1) v(out2) v(xdut.fired) v(xdut.s) v(boost) v(drv) v(fire) v(rst) v(xdut.reset) v(xdut.dec) i(vlatch) i(vcmp)
+tran 100u 3.6 0 100u uic
+let ivin = i(vlatch) + i(vcmp)
+meas tran iq avg i(vcmp) from=2.4 to=2.5
+meas tran tswap when v(out1)=v(out2) td=1.5 cross=1
+meas tran tfired when v(xdut.fired)=0.55 rise=1
 meas tran tboost when v(boost)=0.55 rise=1
 meas tran tboostend when v(boost)=0.55 fall=1
-meas tran tfireout when v(fire)=0.55 rise=1
-meas tran fmax max v(fire) from=0 to=0.29
-meas tran dmax max v(drv) from=0 to=0.29
-if tfire > 0 and tboostend > 0 and tfireout > 0
-  let trip = 400p*(tfire - 0.3)
-  let cmp_iq_pa = 1e12*$iqval
-  let cmp_trip_pa = 1e12*trip
-  let oneshot_us = 1e6*(tboostend - tboost)
-  let fire_after_boost_us = 1e6*(tfireout - tboost)
-  let startup_fire_mv = 1e3*fmax
-  let startup_drv_mv = 1e3*dmax
-  echo "cmp_iq_pa = $&cmp_iq_pa"
-  echo "cmp_trip_pa = $&cmp_trip_pa"
-  echo "oneshot_us = $&oneshot_us"
-  echo "fire_after_boost_us = $&fire_after_boost_us"
-  echo "startup_fire_mv = $&startup_fire_mv"
-  echo "startup_drv_mv = $&startup_drv_mv"
-else
-  echo "comparator: no fire or no one-shot end in the first run"
-  quit 1
-end
-alterparam divert=1
-reset
-delete all
-stop when v(fdel) > 0.55
-tran 100u 1.35 0 1m uic
-delete all
-stop when v(drv) > 0.5
-resume
-delete all
-stop when v(drv) < 0.1
-resume
-meas tran tdiv when v(fdel)=0.55 rise=1
+meas tran tfall when v(xdut.fired)=0.55 fall=1
+meas tran treset when v(xdut.reset)=0.55 td=$&tfall fall=1
+let tbefore = tfired - 100u
+meas tran fmax max v(fire) from=0 to=$&tbefore
+meas tran iramp max ivin from=0.01 to=$&tfired
+meas tran vfire find v(vin) at=$&tswap
+meas tran ireset avg ivin from=$&tfall to=$&treset
+meas tran vsampled find v(vin) at=$&tfired
+let tlate = tfired + 5u
+meas tran tcross when v(vin)=v(xdut.s) td=$&tlate fall=1
 meas tran tdrv when v(drv)=0.55 fall=1
-if tdrv > 0 and tdiv > 0
-  let cmp_release_delay_us = 1e6*(tdrv - tdiv)
+let tlast = tcross - 1u
+meas tran sheld find v(xdut.s) at=$&tlast
+if tswap > 0 and tfired > 0 and tboostend > tboost and treset > tfall and tdrv > tcross
+  let cmp_iq_pa = 1e12*iq
+  let cmp_decision_us = 1e6*(tfired - tswap)
+  let oneshot_us = 1e6*(tboostend - tboost)
+  let rst_ms = 1e3*(treset - tfall)
+  let cmp_ramp_max_na = 1e9*iramp
+  let startup_fire_mv = 1e3*fmax
+  let cmp_swap_v = vfire
+  let cmp_reset_pc = 1e12*ireset*(treset - tfall)
+  let sampler_ratio = sheld/vsampled
+  let cmp_release_delay_us = 1e6*(tdrv - tcross)
+  echo "sampler_ratio = $&sampler_ratio"
   echo "cmp_release_delay_us = $&cmp_release_delay_us"
+  echo "cmp_iq_pa = $&cmp_iq_pa"
+  echo "cmp_decision_us = $&cmp_decision_us"
+  echo "oneshot_us = $&oneshot_us"
+  echo "rst_ms = $&rst_ms"
+  echo "cmp_ramp_max_na = $&cmp_ramp_max_na"
+  echo "startup_fire_mv = $&startup_fire_mv"
+  echo "cmp_swap_v = $&cmp_swap_v"
+  echo "cmp_reset_pc = $&cmp_reset_pc"
 else
-  echo "comparator: no release after the divert of the sense current"
+  echo "comparator: a swap, fire, release, one-shot or reset edge is missing"
   quit 1
 end
 .endc

@@ -16,13 +16,14 @@ cdel fdel 0 0.1p
 
 * STRING, MIRROR, LATCH AND COMPARATOR
 xstack vin rsel tail 0 stack
-xmirror vin tail isns fired firedb boost 0 mirror
-xsncd vin isns out1 out2 boost 0 sncd
-xcomparator vin out1 out2 fired firedb boost drv fire 0 comparator
+xmirror vin tail isns 0 mirror
+xsncd vin isns rst out1 out2 0 sncd
+xcomparator vin out1 out2 rst boost drv fire 0 comparator
 rsel_low rsel 0 {rlow}
 rsel_high rsel vin {rhigh}
 cfire fire 0 1p
 cdrv drv 0 50f
+cboost boost 0 50f
 
 .control
 save v(vin) v(fire) v(fdel)

@@ -8,7 +8,7 @@ vforce vin 0 pwl(0 0 2 2)
 vrsel rsel 0 pwl(0 0 2 {2*rs})
 vsin vin top 0
 xstack top rsel tail 0 stack
-xmirror top tail isns 0 top 0 0 mirror
+xmirror top tail isns 0 mirror
 visns isns 0 0.6
 
 .control

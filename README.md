@@ -3,16 +3,18 @@
 leiharvestgate is a storage monitor and power gate for the batteryless radio of a dust-size sensor
 node, in SKY130. It runs from the harvester's storage node VIN, draws about a hundred picoamps while
 VIN charges, and closes a pMOS power gate to the radio's second storage stage (VOUT) when VIN reaches
-1.10 V (range L) or 1.45 V (range H). The gate opens again when VIN has fallen below the fire level,
-and the cycle repeats. Levels are untrimmed, and nothing is clocked.
+1.10 V (range L) or 1.45 V (range H). At the fire, VIN is sampled onto a capacitor and divided by a
+second one to 0.88 of the fire level, and a release comparator, biased only while fired, opens the
+gate when VIN falls below that sampled level. Levels are untrimmed, and nothing is clocked.
 
 ```
  VIN ─┬──────────────┬──────────────┬───────────────┬──────────────────┐
       │              │              │               │                  │
   ┌───┴───┐ TAIL ┌───┴───┐ ISNS ┌───┴───┐ OUT1  ┌───┴──────┐ DRV  ┌─────┴─────┐
   │ stack │─────►│mirror │─────►│ sncd  │──────►│comparator│─────►│   gate    │──► VOUT
-  └───┬───┘      └───┬───┘      └───┬───┘ OUT2  └──┬────┬──┘      └───────────┘
- RSEL─┘              │◄── FIRED, BOOST ─┴◄─────────┘    └──► FIRE
+  └───┬───┘      └───────┘      └───┬───┘ OUT2  └─┬──┬──┬──┘BOOST └───────────┘
+ RSEL─┘                             │◄─── RST ────┘  │  └──► FIRE
+                                                     └ S: VIN sampled at fire, x0.88
 ```
 
 ## Pins
@@ -100,35 +102,35 @@ Rows marked not measured had a run that gave no value. These are the figures the
 Rows and parts on the pending list at that run: leiharvestgate:spec:release_l, leiharvestgate:spec:release_h, leiharvestgate:spec:gate_drop_l, leiharvestgate:spec:gate_edge, leiharvestgate:spec:model_fire_l, leiharvestgate:spec:model_fire_h, leiharvestgate:spec:mirror_copy, leiharvestgate:spec:mirror_hysteresis, leiharvestgate:spec:trip_slope_cold, leiharvestgate:spec:trip_slope_hot, leiharvestgate:spec:comparator_release_delay, leiharvestgate:spec:oneshot_width, leiharvestgate:spec:release_step_l, leiharvestgate:spec:release_step_h, leiharvestgate:spec:charge_fired, leiharvestgate:spec:charge_fired_full_stage, layout_stack, layout_mirror, layout_sncd, layout_comparator, model, fault_circuit_model, fault_circuit, fault_layout, release_after_oneshot, release_two_stage.
 <!-- results end -->
 
-![typical cycle](doc/cycle_tt.png)
-
-The plot is written by `make cycle` (`signoff sim signoff/leiharvestgate.toml cycle --corner tt`,
-schematic netlists, design of commit 2b99b54). It shows both ranges and the first fire of range L,
-whose release comes about 120 us after the fire, after the charge sharing has nearly ended (see
-the design notes).
+The second version of the circuit cycles in range L at tt and does not yet fire in range H (see
+the design notes), so the typical-cycle plot of the first circuit is no longer shown.
 
 ## How it works
 
 - **stack** (`xschem/stack.sch`): a string of diode-connected devices from VIN to TAIL. Range L
   is a pMOS diode and an nMOS diode over the mirror's input diode; range H adds a wide nMOS diode at
-  the top, which RSEL bypasses through two stacked pMOS switches. MIM capacitors across each device
-  make a VIN step divide down the string at once.
-- **mirror** (`xschem/mirror.sch`): copies the string current into the latch with a gain of 4, and
-  of 12 once FIRED is high, which sets the release about 12% below fire. A wide boost leg
-  multiplies the copy by about 30 while BOOST is high. Both extra legs keep their gates on TAIL and
-  switch their drains.
+  the top, which RSEL bypasses through two stacked pMOS switches.
+- **mirror** (`xschem/mirror.sch`): copies the string current into the latch with a gain of 4,
+  as four unit devices beside the input diode.
 - **sncd** (`xschem/sncd.sch`): the subnanoampere current-detecting latch. The sense current
-  competes against a trip current of about 60 pA, set by a ratioed pair (Q2 four times Q1) of long
-  nMOS devices biased by a threshold-difference reference. A cross-coupled pMOS load about 1.15 times
-  the diode load makes the latch snap. Boost legs multiply the trip current as the mirror's boost
-  multiplies the sense current.
-- **comparator** (`xschem/comparator.sch`): compares pMOS copies of the two latch loads with 4:1
-  and 2:1 thresholds, and drives FIRED, FIREDB, a one-shot BOOST of about 140 us at tt, DRV and FIRE.
-- **gate** (`xschem/gate.sch`): two stacked pfet_01v8 of 500 um at L = 0.35 um, with a driver that
-  pulls the gates to VSS in a controlled ramp of about 14 us and back to VIN within 0.1 us.
+  competes against a trip current of about 60 pA at tt, set by a ratioed pair (Q2 four times Q1) of
+  long nMOS devices biased by a threshold-difference reference. A cross-coupled pMOS load makes the
+  latch snap, and RST forces it back to its reset state.
+- **comparator** (`xschem/comparator.sch`): a first stage fed by copies of the latch loads turns
+  the swap into DEC, which sets the FIRED latch. FIRED starts the one-shot BOOST, opens the sample
+  switch to C_S and then joins C_K to it, and biases the release comparator (an nMOS pair with VIN
+  and S as inputs) with the one-shot current, a fall detector and a trickle. The release resets
+  FIRED and starts RST, which holds the latch and DEC reset for a few milliseconds.
+- **gate** (`xschem/gate.sch`): two stacked pfet_01v8 of 1000 um at L = 0.35 um. During BOOST a
+  ramp current pulls the gates down against a Miller capacitor to VOUT, with a fast pre-pull and a
+  fast finish sensed by two small replicas. After BOOST static CMOS holds the gates at VSS, and DRV
+  falling pulls them back to VIN within 0.4 us.
 
-The top level `spice/leiharvestgate.spice` instantiates the five cells with estimated wire loads.
-The design notes in `doc/notes.md` record each failure met on the way and the open problems, and
+The top level `spice/leiharvestgate.spice` instantiates the five cells, with estimated wire loads
+on the nets that leave the drawn blocks. `layout/draw.tcl` draws the stack, mirror and sncd in
+Magic (plots in `doc/layout_stack.png`, `doc/layout_mirror.png`, `doc/layout_sncd.png`, written by
+`tools/layout_png.py`); the comparator is not drawn yet and the gate stays schematic. The design
+notes in `doc/notes.md` record each failure met on the way and the open problems, and
 `doc/design_review.rst` keeps the review findings and the run that covers each.
 
 ## Tools
@@ -136,48 +138,39 @@ The design notes in `doc/notes.md` record each failure met on the way and the op
 The project needs the sign-off command `signoff`, which runs every bench at the corners and
 mismatch samples and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows not met yet are listed in `signoff/pending`. It also needs ngspice
-(45), xschem, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, pytest and matplotlib.
+(45), xschem, Magic, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, pytest and
+matplotlib (the layout plots also use the klayout Python module).
 
 ## Use
 
 Two commands do all the set-up and work from a clean clone:
 
 ```
-make cycle   # netlists the cells, runs the typical cycle and writes doc/cycle_tt.png
+make layout  # draws the stack, mirror and sncd into build/layout/*.gds
 make test    # runs the tests of the measurement code and of the cycle bench's stop logic
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does.
+`make signoff` runs the whole sign-off of the circuit, `signoff run signoff/BLOCK.toml` the DRC,
+LVS and extracted block row of each drawn block, and `.ci/run` does what CI does. `make crossings`
+runs the crossing corners outside CI and writes `doc/crossings.md`; it has not been run on the
+second version yet.
 
-CPU time of one run of each bench at tt, on one core:
-
-| bench | CPU seconds |
-|---|---|
-| cycle (both ranges) | 15 |
-| accumulate | 15 |
-| drop (both ranges) | 15 |
-| idle (both ranges) | 12 |
-| release (block) | 7 |
-| comparator (block) | 4 |
-| gate (block) | 4 |
-| latch (block) | 2 |
-| string (block) | 1 |
-| mirror (block) | under 1 |
-
-These were read with the shell's `time` around ngspice on the decks of the sign-off run named in the
-results table, one core each, with the model files already cached. A whole `signoff run` (three
-corners, the 70 C point and 20 mismatch samples of the cycle bench) took 11 CPU minutes, 1.5 minutes
-on 8 cores.
+The sign-off run named in the results table took about 13 minutes on 8 cores. Its comparator block
+bench ran past 6 minutes at every corner and was stopped, so that bench now has a 6 minute limit.
+The cycle bench took 93 s at tt on one core in a `signoff sim` run of the same circuit. The CPU time
+of the other benches of the second version has not been measured yet.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | the five leaf cells |
+| `layout/` | the Magic script that draws the stack, mirror and sncd |
 | `spice/` | the hand-written top level |
-| `bench/` | ngspice decks of the whole circuit (`cycle`, `idle`, `drop`, `accumulate`) and of each block (`blocks/`) |
+| `bench/` | ngspice decks of the whole circuit (`cycle`, `idle`, `drop`, `accumulate`, `late`, `twostage`) and of each block (`blocks/`) |
 | `measure/` | crossing and level measurements run after the decks, and the cycle plot |
-| `tests/` | pytest tests of the measurements and of the cycle bench's stop logic |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements and of the cycle bench's stop logic, and the planted layout fault (`tests/faults/`) |
+| `signoff/` | the sign-off configuration, the locked limits, the configurations of the drawn blocks and the pending list |
+| `crossings/` | the configuration of the crossing corners run by `make crossings` |
 | `doc/` | design notes, review table, plot |
-| `tools/` | the generator of the results table above |
+| `tools/` | the generators of the results table above, the layout plots and `doc/crossings.md` |

@@ -1,6 +1,6 @@
 # Design notes
 
-Running notes on design failures met while building the first whole circuit, with the cause and
+Running notes on design failures met while building the circuit, with the cause and
 the fix of each, and the attempts at limits that are still missed. Every figure here comes from the
 schematic netlists. Figures of the final design are from the sign-off run that the README's results
 table names; figures of earlier attempts are from `signoff sim BENCH --corner tt` runs of the
@@ -143,3 +143,73 @@ unit on VB (boost about 26 in the latch bench). The mirror leg adds about 0.5 pF
 - The range H device was first wired with drain and source swapped, so range H never fired. Fixed.
 - The range H device is an nfet_01v8 of W = 10 um, L = 0.5 um with its body at VSS. Its body effect
   makes it drop about 0.35 V at the fire current.
+
+## Second version
+
+The second version takes the release out of the picoamp path. The mirror lost its hysteresis
+and boost legs (ports `VIN TAIL ISNS VSS`), the stack lost C_D, and the latch lost its boost legs
+and gained the reset switch MRST on OUT2. The row `mirror_hysteresis` went with the hysteresis
+leg it measured. The comparator now holds the starved decision stage, the FIRED latch, the
+one-shot, the RST timer, the sampler (C_S 22 units and C_K 3 units of 6 x 6 um MIM) and the
+release comparator with its one-shot, fall-detector and trickle bias. The gate driver draws bias
+only while BOOST is high.
+
+What the removals changed, from `signoff sim` runs of the block benches on the second-version
+schematics at tt 27 C:
+
+- The latch bench's string, mirror and latch swap at 1.141 V (L) and 1.499 V (H), 1.248 / 1.656 V
+  at slow_cold and 0.974 / 1.249 V at fast_hot. The first circuit fired at 1.134 / 1.486 V at tt in
+  its cycle bench, so the level is essentially unchanged.
+- The mirror copy ratio is 4.37 at tt, 4.34 at slow_cold and 4.43 at fast_hot. It read 5.80 at
+  fast_hot in the first circuit, where the off boost leg's leakage added to the copy.
+- Per block on a forced ramp to 0.9 V (range L, tt): stack 2.1 pA, latch with its reference
+  73 pA, gate 1.9 pA. The idle bench reads 104 pA (L) and 114 pA (H) for the whole IP at 90% of the
+  fire level, against 113 / 123 pA for the first circuit.
+
+### Failures on the way
+
+- The first comparator cut powered up with its reset latch (RESET, RESETB) stuck at mid-rail on
+  a 0.5 V/s ramp. Its block bench ramped VIN in 50 ms, where the latches are kicked by their
+  capacitors, so the failure showed only behind the harvester: the IP drew 4.5 nA at 0.9 V. At
+  VIN = 0.3 V the stacked pMOS pull-up of RESETB carried 0.15 pA against 0.16 pA of nMOS leakage.
+  The RESETB pull-down devices were made long (MRB1 L = 2 um, MRB2 L = 8 um) and the pull-ups
+  wider (W = 2 um), and the comparator then drew 10 pA at 0.9 V.
+- Its RST output was an analog copy of the latch current into four diodes, about 0.27 V at tt, so
+  the latch reset was weak and the circuit fired again 6 ms after each release and oscillated at
+  12 nA average. RST is now a full-swing inverter of RESETB.
+- With those two fixes range L cycles at tt in the cycle bench (fire 1.092 / 1.095 V, release
+  13.2%, overshoot 0.76%, second fire 0.30% from the first, 10.8 pC drawn a fire). Range H stops
+  at its first fire with "timestep too small" at the one-shot's output SHOTEND, or, with
+  `rshunt = 1e14` in the cycle bench, draws 84 nA and never raises FIRE. This is open.
+- The release part's first cut used a pfet_01v8_lvt leaker for the trickle, whose current spreads
+  about 1e4 from ss 0 C to ff 70 C, so the fall detector was dead at slow_cold and the fired hold
+  drew 10 nA at fast_hot. The trickle and the one-shot current now come from a
+  threshold-difference reference like the latch's. The release block bench then met the late-load
+  release (13 to 16%) at all three corners, but the boosted release delay is 3.3 us at slow_cold
+  and 0.95 V and the fired hold draws 441 to 474 pA at fast_hot through the lvt load copies.
+- Its block bench first ramped VIN in 2 ms, so its reference VB read 0.13 V at tt instead of 0.31 V
+  and every boosted figure came out slow. The bench now ramps at 0.5 V/s from 0 V.
+- The gate's first cut closed in 75 to 91 us, because after the Miller plateau PG fell at the ramp
+  current into more than 10 pF. A replica pMOS sourced at VIN now pre-pulls PG to the pair's
+  threshold and a replica sourced at VOUT finishes the edge once VOUT nears VIN, giving 24.6 to
+  43.7 us. The ramp current still rises with VIN, so VIN falls at 31 mV/us in range H at fast_hot
+  in the gate bench, against 20.
+- The gate's 1 um fingers leak through their drain perimeter: 833 pA at ff 70 C for 2 x 1200 um.
+  Wider fingers fall into the kit's next width bin, whose higher threshold carries under 10 uA at
+  0.85 V ss 0 C. The pair is 2 x 1000 um with 1 um fingers, 62 pA off at fast_hot, so `gate_off`
+  (10 pA, a row of the first version's 2 x 500 um pair) stays unmet.
+- Minimum-length logic in the gate driver (L = 0.15 um) leaked 484 pA at ff 70 C in the fired
+  hold. Those devices are now L = 0.5 to 1 um and the hold is 17 pA there.
+
+### Layout
+
+`layout/draw.tcl` draws the stack, mirror and latch with the kit's device generators in Magic.
+Devices sit in rows, every source and drain runs up to one metal2 track per net above its row,
+every gate down to one below it, and a metal1 column right of the rows joins the tracks of each
+net. Every row has a tap strip, and a second one over devices taller than 8 um keeps every
+diffusion within the 15 um latch-up distance (Magic's LU.2 flagged the 20 um fingers of ML first).
+The first run placed the generated pMOS cells by their centre, but a generated pMOS cell is not
+centred on its origin because of its well, so the stubs landed 0.085 um off and broke metal1
+spacing; devices are now placed by the extent read from the generated cell. The latch's Q1 sits
+between the four Q2 units of each series stage, with a dummy at each end, and the mirror's input
+diode sits between its four copies. The comparator is not drawn yet.
