@@ -176,7 +176,16 @@ schematics at tt 27 C:
   wider (W = 2 um), and the comparator then drew 10 pA at 0.9 V.
 - Its RST output was an analog copy of the latch current into four diodes, about 0.27 V at tt, so
   the latch reset was weak and the circuit fired again 6 ms after each release and oscillated at
-  12 nA average. RST is now a full-swing inverter of RESETB.
+  12 nA average. RST is now a full-swing inverter of RESETB. This costs charge: with RST at VIN the
+  reset switch MRST pulls OUT2 to VSS and the diode load MD2 then carries 0.3 to 1 uA (figure from
+  the comparator block runs of the first cut), so a reset of 1 to 10 ms draws about 0.3 to 10 nC.
+  That is far above the 60 pC budget of a fire and is open. A reset switch that limits its own
+  current, for example a long device or the analog level of the first cut with a stronger loop
+  gain, is the next step.
+- The first cut's decision stage trips when the OUT1 copy passes a quarter of the OUT2 copy,
+  before OUT1 and OUT2 cross, so its decision delay reads negative (down to -10.8 ms at slow_cold in
+  its block runs, about 5 mV of VIN). The row takes the delay from the crossing, so it needs a
+  definition from the start of OUT1's fall before it means anything.
 - With those two fixes range L cycles at tt in the cycle bench (fire 1.092 / 1.095 V, release
   13.2%, overshoot 0.76%, second fire 0.30% from the first, 10.8 pC drawn a fire). Range H stops
   at its first fire with "timestep too small" at the one-shot's output SHOTEND, or, with
