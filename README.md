@@ -214,8 +214,8 @@ LVS and extracted block row of each drawn block, and `.ci/run` does what CI does
 runs the crossing corners outside CI and writes `doc/crossings.md`; it has not been run on the
 second version yet.
 
-The sign-off run named in the results table took about 13 minutes on 8 cores. Its comparator block
-bench ran past 6 minutes at every corner and was stopped, so that bench now has a 6 minute limit.
+The `.ci/run` that made the results table took about 15 minutes on 8 cores from a fresh clone,
+layouts and tests included. Its comparator block bench reaches its 6 minute limit at every corner.
 The cycle bench took 93 s at tt on one core in a `signoff sim` run of the same circuit. The CPU time
 of the other benches of the second version has not been measured yet.
 
