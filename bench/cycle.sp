@@ -5,6 +5,8 @@
 * run at tens of picoamps. gmin is 1e-13, not 1e-15: below 1e-13 Newton fails at
 * some fire edges (3 of 23 cycle runs at 1e-14), and 0.1 pA per volt on the few
 * junctions of TAIL and the latch nodes is under 1% of their currents.
+* rshunt puts 1e14 Ohm from every node to ground, 10 fA per volt, because without it the
+* run stops with timestep too small at the one-shot output at the first fire.
 .option num_threads=1 gmin=1e-13 abstol=1e-16 method=gear rshunt=1e14
 .param rlow=10k rhigh=1e12
 
