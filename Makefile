@@ -41,7 +41,7 @@ test: deps
 cycle: deps netlists
 	signoff sim $(CONFIG) cycle --corner tt --samples 0 | tee build/cycle_tt.log
 	python3 measure/plot_cycle.py build/signoff/leiharvestgate.sim.cycle/spec/cycle/tt doc/cycle_tt.png \
-	  "typical cycle, schematic, tt 27 C: signoff sim cycle --corner tt"
+	  "typical cycle, tt 27 C, stack, mirror and sncd extracted: signoff sim cycle --corner tt"
 
 results:
 	python3 tools/results_table.py build/signoff/leiharvestgate

@@ -133,16 +133,20 @@ named in the README's results table.
        to 0.97 of the trip current, so FIRED sets again and the gate closes 1 to 5 more times.
      - Blocks the function
      - RST lasts 1 to 10 ms and resets both the latch and DEC. FIRED cannot set while it is high.
+       During RST the latch's OUT1 is held at VIN and its cascode stays off for a delay after RST,
+       so the latch restarts on its reset side before the sense current joins.
      - ``latch_reset_l``, ``latch_reset_h`` (latch bench, VIN from the fire level to 88% of it in
-       20 us, a 1 ms RST, the latch held reset for 100 ms after it), ``chatter``, ``chatter_corners``
+       20 us, a 1 ms RST, the latch held reset for 100 ms after it, and 0 ms if still swapped when
+       RST ends), ``chatter``, ``chatter_corners``, ``fire_repeat_l``, ``fire_repeat_h``
    * - V2
      - A full second stage holds the gate closed. The off nMOS that held C_K at VSS leaks S down by
        up to 1.4 V/s at ff 70 C, and a radio load after 0.3 s finds no release.
      - Blocks the function in two-stage use
-     - C_K is held at VSS through two stacked switches whose middle node is pulled to VIN while
-       fired, and every other diffusion on S sits in a well at VIN, so S can only drift upward.
-       Open: at ff 70 C the sample switch's drain junction drifts S up to VIN within about 0.2 s, so
-       the release after a 10 s hold comes at once (``late_hold_release`` 0.09% at fast_hot).
+     - C_K sits between S and a driven plate KBOT, so S carries no n+ diffusion. The one diffusion
+       on S is the inner sample switch, whose well and source a follower holds a few millivolts
+       above S while fired, so S drifts upward by femtoamps (+2% in 10 s at fast_hot). One
+       mismatch sample in 100 of a follower probe puts the well 1.2 mV below S, which would miss
+       ``hold_drift`` on that die.
      - ``hold_drift``, ``late_hold_release`` (late bench, 10 s hold), ``late_release``,
        ``two_stage_release``
    * - V3

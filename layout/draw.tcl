@@ -414,13 +414,23 @@ proc centroid_map {units} {
     return $map
 }
 
-# An array of equal w x l units in capacitor rows, placed by centroid_map from a list of top
-# plate net and count. Units are named by prefix, net and count, as the schematic names them.
-proc mim_array {y prefix w l bottom units} {
-    set map [centroid_map $units]
+# An array of equal w x l units in capacitor rows, placed by centroid_map. units is a list of
+# {label count top_net bottom_net}; units are named by prefix, label and count, as the
+# schematic names them.
+proc mim_array {y prefix w l units} {
+    set counts {}
+    set plates {}
+    foreach unit $units {
+        lassign $unit label number top bottom
+        lappend counts $label $number
+        dict set plates $label [list $top $bottom]
+    }
+    set map [centroid_map $counts]
     puts "array $prefix: [join $map { / }]"
-    set nets [list $bottom]
-    foreach {net count} $units { lappend nets $net }
+    set nets {}
+    foreach {label plate} $plates {
+        foreach net $plate { if {$net ni $nets} { lappend nets $net } }
+    }
     set hole 0
     if {[string first "-" $map] >= 0} {
         # a unit drawn aside and removed gives the width of a hole
@@ -433,17 +443,30 @@ proc mim_array {y prefix w l bottom units} {
     set count {}
     foreach line [lreverse $map] {
         set caps {}
-        foreach net $line {
-            if {$net eq "-"} {
+        foreach label $line {
+            if {$label eq "-"} {
                 lappend caps -
                 continue
             }
-            dict incr count $net
-            lappend caps [list $prefix[string tolower $net][dict get $count $net] $w $l $net $bottom]
+            dict incr count $label
+            lassign [dict get $plates $label] top bottom
+            lappend caps [list $prefix[string tolower $label][dict get $count $label] $w $l $top $bottom]
         }
         set y [mim_row $caps $y [llength $nets] $hole]
     }
     return $y
+}
+
+# count devices in series from top to bottom, named prefix1, prefix2, ..., with inner nodes
+# named inner1, inner2, ..., as the schematic names them
+proc series {prefix type w l top inner bottom gate count} {
+    set devices {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        set upper [expr {$unit == 1 ? $top : "$inner[expr {$unit - 1}]"}]
+        set lower [expr {$unit == $count ? $bottom : "$inner$unit"}]
+        lappend devices [list $prefix$unit $type $w $l 1 [list $upper $lower] $gate]
+    }
+    return $devices
 }
 
 # Splits a list of devices into rows of at most size devices on one body, for section.
@@ -659,6 +682,11 @@ finish stack
 # SNCD
 # Each Q unit is four long devices in series. Every stage is a row in which Q1 sits
 # between the four Q2 units, with a dummy at each end.
+# The reset rows order their tracks so that RSTB and RST run beside neither OUT2, VB nor VBR,
+# since a kick on those nodes as RST ends decides the latch or shifts the trip current. VB and
+# VIN join left of the rows, with the reset nets, which keeps VB's coupling to VIN and OUT2
+# low; VB's lead over its settled value on a rising VIN, and with it the second fire level at
+# ss 0 C, follows that coupling.
 begin sncd
 set y 0
 for {set stage 1} {$stage <= 4} {incr stage} {
@@ -674,22 +702,33 @@ for {set stage 1} {$stage <= 4} {incr stage} {
     set y [row $devices $y ""]
 }
 set y [row {
-    {xml nfet_01v8 80 0.5 4 {VB VIN VB VIN VB} VB}
-    {xmcas nfet_01v8 1 0.5 1 {ISNS OUT1} RSTB}
-    {xmqs nfet_01v8 1 0.5 1 {QS VSS} RSTB}
-    {xmin nfet_01v8 0.42 0.5 1 {RSTB VSS} RST}
+    {xml nfet_01v8 80 0.5 4 {VBR VIN VBR VIN VBR} VBR}
+    {xmds nfet_01v8 0.42 2 1 {VSS DLS} VB}
 } $y ""]
 set y [row {
+    {xmsh nfet_01v8 0.42 0.5 1 {VBR VB} RSTB}
+    {xmqs nfet_01v8 1 0.5 1 {QS VSS} RSTB}
+    {xmdn nfet_01v8 0.42 0.5 1 {DLS DLY} RSTB}
+    {xmin nfet_01v8 0.42 0.5 1 {VSS RSTB} RST}
+    {xmgn nfet_01v8 0.42 0.5 1 {VSS CASG} RST}
+    {xmcd nfet_01v8 7 7 1 {VSS VSS} DLY}
+    {xmgh nfet_01v8 0.42 8 1 {VSS CASG} DLY}
+    {xmcas nfet_01v8 1 0.5 1 {ISNS OUT1} CASG}
+} $y ""]
+set y [row {
+    {xmgp pfet_01v8 0.42 1 1 {VIN CASG} DLY}
+    {xmip pfet_01v8 0.42 0.35 1 {VIN RSTB} RST}
+    {xmdp pfet_01v8 0.42 1 1 {VIN DLY} RSTB}
+    {xmpre pfet_01v8 0.42 1 1 {VIN OUT1} RSTB}
     {xmd1 pfet_01v8 0.42 1 1 {VIN OUT1} OUT1}
     {xmx1 pfet_01v8 0.42 0.85 1 {VIN OUT1} OUT2}
     {xmx2 pfet_01v8 0.42 0.85 1 {OUT2 VIN} OUT1}
     {xmd2 pfet_01v8 0.42 1 1 {OUT2 VIN} OUT2}
-    {xmip pfet_01v8 0.42 0.35 1 {VIN RSTB} RST}
 } $y VIN]
 set y [row {
-    {xmr pfet_01v8 32 0.5 4 {VB VSS VB VSS VB} VSS}
-} $y VB]
-columns
+    {xmr pfet_01v8 32 0.5 4 {VBR VSS VBR VSS VBR} VSS}
+} $y VBR]
+columns {VB VIN RSTB RST CASG DLY DLS}
 ports {VIN ISNS RST OUT1 OUT2 VSS} $y
 finish sncd
 
@@ -719,6 +758,9 @@ set y [section 0 {
         {xmby pfet_01v8 0.42 1 1 {DECB VIN} OUT2}
         {xmry pfet_01v8 0.42 0.35 1 {VIN DECB} RSTN}
     }
+    mim {
+        {xcdb 3 3 VIN DECB}
+    }
 }]
 
 # FIRED
@@ -736,12 +778,10 @@ set y [section $y {
 }]
 
 # SAMPLER SWITCHES
-# The K switches come first in their rows and K joins left of the rows, which keeps
-# the wiring on K short: each femtofarad there lowers the sampler ratio by 0.05%.
+# MS_SI is the one diffusion on S, in a well of its own on GUARD, which the follower below
+# holds a few millivolts above S while fired.
 set y [section $y {
     VSS {
-        {xmr_kr1 nfet_01v8 0.42 0.5 1 {K KM} FIREDB}
-        {xmr_kr2 nfet_01v8 0.42 0.5 1 {KM VSS} FIREDB}
         {xmr_d1n nfet_01v8 0.42 8 1 {D1 VSS} FIRED}
         {xmr_d2n nfet_01v8 0.42 0.5 1 {D2 VSS} D1}
         {xmr_nn1 nfet_01v8 0.42 0.5 1 {KJB NX} FIRED}
@@ -749,15 +789,18 @@ set y [section $y {
         {xmr_jn nfet_01v8 0.42 0.5 1 {KJ VSS} KJB}
         {xmr_e1n nfet_01v8 0.42 8 1 {ENB VSS} KJ}
         {xmr_e2n nfet_01v8 0.42 0.5 1 {EN VSS} ENB}
+        {xms_bn nfet_01v8 0.42 4 1 {KBOT VSS} KJ}
+        {xms_br nfet_01v8 0.42 4 1 {VSS KBOT} RESET}
     }
     mim {
         {xcr_d1 6 6 D1 VSS}
         {xcr_e1 6 6 ENB VSS}
     }
+    GUARD {
+        {xms_si pfet_01v8 0.42 4 1 {S GUARD} FIRED}
+    }
     VIN {
-        {xmr_ks pfet_01v8 2 0.35 1 {K S} KJB}
-        {xmr_ss pfet_01v8 0.42 0.35 1 {VIN S} FIRED}
-        {xmr_kp pfet_01v8 0.42 0.35 1 {KM VIN} KJB}
+        {xms_so pfet_01v8 0.42 4 1 {GUARD VIN} D2}
         {xmr_d1p pfet_01v8 0.42 0.35 1 {VIN D1} FIRED}
         {xmr_d2p pfet_01v8 0.42 4 1 {D2 VIN} D1}
         {xmr_np1 pfet_01v8 0.42 0.35 1 {VIN KJB} FIRED}
@@ -765,23 +808,48 @@ set y [section $y {
         {xmr_jp pfet_01v8 0.42 0.35 1 {VIN KJ} KJB}
         {xmr_e1p pfet_01v8 0.42 0.35 1 {ENB VIN} KJ}
         {xmr_e2p pfet_01v8 0.42 4 1 {VIN EN} ENB}
+        {xms_bp1 pfet_01v8 0.42 1 1 {VIN KBM} KJ}
+        {xms_bp2 pfet_01v8 0.42 1 1 {KBM KBOT} RESET}
     }
 }]
+
+# GUARD FOLLOWER
+# The two input stacks alternate unit by unit, and the mirror's two devices sit side by side
+# on one row pair; MS_FP2's three extra fingers set GUARD's offset above S.
+set stacks {}
+foreach unit {1 2 3 4} {
+    set a_top [expr {$unit == 1 ? "FMIR" : "FA_[expr {$unit - 1}]"}]
+    set a_low [expr {$unit == 4 ? "FTAIL" : "FA_$unit"}]
+    set b_top [expr {$unit == 1 ? "GUARD" : "FB_[expr {$unit - 1}]"}]
+    set b_low [expr {$unit == 4 ? "FTAIL" : "FB_$unit"}]
+    lappend stacks [list xms_fa$unit nfet_01v8 0.84 8 1 [list $a_top $a_low] S]
+    lappend stacks [list xms_fb$unit nfet_01v8 0.84 8 1 [list $b_top $b_low] GUARD]
+}
+set tail [concat {{xms_fe nfet_01v8 0.42 4 1 {FTAIL FT_0} FIRED}} \
+    [series xms_ft nfet_01v8 0.42 8 FT_0 FT_ VSS VB 16]]
+# pads alternate VIN and the drain, VIN at both ends for an even finger count
+proc finger_pads {drain nf} {
+    set pads {}
+    for {set pad 0} {$pad <= $nf} {incr pad} { lappend pads [expr {$pad % 2 ? $drain : "VIN"}] }
+    return $pads
+}
+set mirror [list VIN [list [list xms_fp1 pfet_01v8 80 1 40 [finger_pads FMIR 40] FMIR]] \
+    VIN [list [list xms_fp2 pfet_01v8 86 1 43 [finger_pads GUARD 43] FMIR]]]
+set y [section $y [concat [rows_of VSS $stacks 4] [rows_of VSS $tail 6] $mirror]]
 
 # SAMPLER CAPACITORS
 # C_S and C_K are one common-centroid array of units xcr_s1, xcr_s2, ... and xcr_k1, ...;
 # the counts below are the schematic's. The kit's generator draws no dummy units.
-set y [mim_array $y xcr_ 6 6 VSS {S 22 K 3}]
+set y [mim_array $y xcr_ 6 6 {{S 22 S VSS} {K 3 S KBOT}}]
 
 # RELEASE COMPARATOR
+# The boosted pair and the lvt hold pair decide on the same output Y.
 set y [section $y {
     VSS {
         {xmr_m1 nfet_01v8 2 1 1 {X1 CS} VIN}
         {xmr_m2 nfet_01v8 2 1 1 {CS X2} S}
         {xmr_n1 nfet_01v8 1 1 1 {NM NS} NM}
         {xmr_n2 nfet_01v8 1 1 1 {NS Y} NM}
-        {xmr_ln nfet_01v8 1 1 1 {LK NS} LK}
-        {xmr_lc nfet_01v8 1 1 1 {NS Y} LK}
         {xmr_ne nfet_01v8 1 1 1 {NS VSS} FIRED}
         {xmr_ts nfet_01v8 1 1 1 {CS CT} FIRED}
         {xmr_fc nfet_01v8 2 0.5 1 {CT F} VB}
@@ -789,16 +857,29 @@ set y [section $y {
         {xmr_fz nfet_01v8 0.42 0.5 1 {F VSS} FIREDB}
     }
     VSS {
+        {xmr_fc2 nfet_01v8 0.42 2 1 {F FE} VB}
+        {xmr_ts2 nfet_01v8 0.42 1 1 {FE FD} FIRED}
+        {xmr_hn nfet_01v8 0.42 4 1 {ND VSS} ND}
+        {xmr_hc nfet_01v8 0.42 4 1 {VSS Y} ND}
+        {xmr_yr nfet_01v8 0.42 4 1 {Y VSS} FIREDB}
         {xmr_on1 nfet_01v8 0.42 1 1 {RELB OX} Y}
         {xmr_on2 nfet_01v8 0.42 1 1 {OX VSS} EN}
         {xmr_rn nfet_01v8 0.42 1 1 {VSS REL} RELB}
     }
     VIN {
-        {xmr_l1 pfet_01v8_lvt 0.42 4 1 {X1 VIN} X1}
-        {xmr_p1 pfet_01v8_lvt 0.42 4 1 {VIN NM} X1}
-        {xmr_lk pfet_01v8_lvt 0.42 4 1 {LK VIN} VIN}
-        {xmr_p2 pfet_01v8_lvt 0.42 4 1 {VIN Y} X2}
-        {xmr_l2 pfet_01v8_lvt 0.42 4 1 {X2 VIN} X2}
+        {xmr_l1 pfet_01v8_lvt 1 1 1 {X1 VIN} X1}
+        {xmr_p1 pfet_01v8_lvt 1 1 1 {NM VQ} X1}
+        {xmr_hq pfet_01v8 1 0.35 1 {VQ VIN} SHOTEND}
+        {xmr_p2 pfet_01v8_lvt 1 1 1 {VQ Y} X2}
+        {xmr_l2 pfet_01v8_lvt 1 1 1 {VIN X2} X2}
+        {xmr_fq pfet_01v8 0.42 2 1 {VQ VIN} FD}
+        {xmr_fd pfet_01v8 0.42 1 1 {VIN FD} FD}
+    }
+    VIN {
+        {xmr_ht pfet_01v8 0.84 1 2 {VIN HTAIL VIN} FD}
+        {xmr_h1 pfet_01v8_lvt 1 1 1 {Y HTAIL} VIN}
+        {xmr_h2 pfet_01v8_lvt 1 1 1 {HTAIL ND} S}
+        {xmr_yf pfet_01v8 0.42 1 1 {VIN Y} RELB}
         {xmr_op1 pfet_01v8 0.42 0.35 1 {VIN RELB} Y}
         {xmr_op2 pfet_01v8 0.42 0.35 1 {RELB VIN} EN}
         {xmr_rp pfet_01v8 1 0.35 1 {VIN REL} RELB}
@@ -811,20 +892,25 @@ set y [section $y {
 # RELEASE BIAS
 # VB is set by leakage alone. Its n+ area stays on the inner pads of MR_RL, no more than the
 # schematic counts: with VB on the outer pads VB sat 3 mV low and the decision latch came
-# up set at fast_hot. MR_RL sits right of the tap strip that flanks the 40 um finger of MR_BO.
-set y [section $y {
+# up set at fast_hot. The one-shot current comes from four long pMOS into MR_BD.
+set trickle [series xmr_t nfet_01v8 0.42 8 F T VSS VB 8]
+set y [section $y [concat {
     VSS {
-        {xmr_bo nfet_01v8 40 0.5 1 {BD VSS} VB}
         {xmr_rl nfet_01v8 80 0.5 4 {VIN VB VIN VB VIN} VB}
-        {xmr_t1 nfet_01v8 0.42 8 1 {F T1} VB}
-        {xmr_t2 nfet_01v8 0.42 8 1 {T1 T2} VB}
-        {xmr_t3 nfet_01v8 0.42 8 1 {T2 T3} VB}
-        {xmr_t4 nfet_01v8 0.42 8 1 {T3 VSS} VB}
+        {xmr_bo nfet_01v8 2 1 1 {BD VSS} BG}
+        {xmr_bd nfet_01v8 1 1 1 {VSS BG} BG}
+    }
+} [rows_of VSS $trickle 4] {
+    VIN {
+        {xmr_br1 pfet_01v8 0.42 8 1 {VIN BR} SHOTEND}
+        {xmr_br2 pfet_01v8 0.42 8 1 {BR BR2} VSS}
+        {xmr_br3 pfet_01v8 0.42 8 1 {BR2 BR3} VSS}
+        {xmr_br4 pfet_01v8 0.42 8 1 {BR3 BG} VSS}
     }
     VB {
         {xmr_rd pfet_01v8 32 0.5 4 {VB VSS VB VSS VB} VSS}
     }
-}]
+}]]
 
 # RESET LATCH
 set y [section $y {
@@ -882,12 +968,7 @@ set y [section $y {
 
 # ONE-SHOT
 # The delay chain is twenty long pMOS in series, gates on VSS, five to a row.
-set chain {}
-for {set unit 1} {$unit <= 20} {incr unit} {
-    set upper [expr {$unit == 20 ? "SHOT" : "MOS_$unit"}]
-    set lower [expr {$unit == 1 ? "VIN" : "MOS_[expr {$unit - 1}]"}]
-    lappend chain [list xmos$unit pfet_01v8 0.42 8 1 [list $lower $upper] VSS]
-}
+set chain [series xmos pfet_01v8 0.42 7.3 VIN MOS_ SHOT VSS 20]
 set y [section $y [concat {
     VSS {
         {xmkn nfet_01v8 2 0.5 1 {KICK VSS} FIRED}
@@ -930,9 +1011,9 @@ set y [section $y {
     }
 }]
 
-# K and the release comparator's inner nets join left of the rows, near their devices. Run out
+# S and the release comparator's inner nets join left of the rows, near their devices. Run out
 # to the right, each carried about 40 fF and the release came 5 us late.
-columns {K X1 X2 Y NM NS LK CS RELB}
+columns {S X1 X2 Y NM NS ND HTAIL VQ FD CS RELB}
 ports $schematic_ports $y
 check_netlist comparator $schematic
 finish comparator

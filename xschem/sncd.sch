@@ -12,22 +12,22 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=OUT2}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=ML L=0.5 W=80 nf=4 mult=1 ad=11.6 pd=81.16 as=17.4 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {leaker at VGS = 0, wide so VB settles within the ramp} 40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MR L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=VBR}
+C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=VBR}
 T {pMOS diode, VB tracks Vth_p minus Vth_n} 400 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MCAS L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=OUT1}
-C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=CASG}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=ISNS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {cascode shields the mirror from OUT1, and cuts ISNS while RST is high} 760 45 0 0 0.2 0.2 {}
+T {cascode shields the mirror from OUT1, cuts ISNS while RST is high and joins it again after the delay} 760 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=MD1 L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=OUT1}
@@ -190,3 +190,58 @@ C {lab_pin.sym} 1780 880 0 0 {name=n10003b sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1820 910 0 1 {name=n10003c sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 880 0 1 {name=n10003d sig_type=std_logic lab=VSS}
 T {RST inverter} 1840 925 0 0 0.2 0.2 {}
+T {RESET AND CASCODE DELAY} -40 1020 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=n10004a sig_type=std_logic lab=VBR}
+C {lab_pin.sym} -20 1100 0 0 {name=n10004b sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 20 1130 0 1 {name=n10004c sig_type=std_logic lab=VB}
+C {lab_pin.sym} 20 1100 0 1 {name=n10004d sig_type=std_logic lab=VSS}
+T {VB hold; opens before MQS and closes after it, so the Q gates keep their charge through the reset} 40 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1100 0 0 {name=MPRE L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1070 0 1 {name=n10005a sig_type=std_logic lab=OUT1}
+C {lab_pin.sym} 340 1100 0 0 {name=n10005b sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 380 1130 0 1 {name=n10005c sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 380 1100 0 1 {name=n10005d sig_type=std_logic lab=VIN}
+T {holds OUT1 at VIN during RST, so the comparator sees no fire and the latch restarts toward the reset side; long for a low leak} 400 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1100 0 0 {name=MDP L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 1 {name=n10006a sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 700 1100 0 0 {name=n10006b sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 740 1130 0 1 {name=n10006c sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 740 1100 0 1 {name=n10006d sig_type=std_logic lab=VIN}
+T {charges DLY as RST rises; long for a low leak into DLY} 760 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=MDN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1070 0 1 {name=n10007a sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1060 1100 0 0 {name=n10007b sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1100 1130 0 1 {name=n10007c sig_type=std_logic lab=DLS}
+C {lab_pin.sym} 1100 1100 0 1 {name=n10007d sig_type=std_logic lab=VSS}
+T {discharges DLY once RST ends} 1120 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1100 0 0 {name=MDS L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 1070 0 1 {name=n10008a sig_type=std_logic lab=DLS}
+C {lab_pin.sym} 1420 1100 0 0 {name=n10008b sig_type=std_logic lab=VB}
+C {lab_pin.sym} 1460 1130 0 1 {name=n10008c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 1100 0 1 {name=n10008d sig_type=std_logic lab=VSS}
+T {on VB, about sixteen Q units, so the delay follows the latch's own speed; short so VB carries little gate} 1480 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MCD L=7 W=7 nf=1 mult=1 ad=2.03 pd=14.58 as=2.03 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=n10009a sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1320 0 0 {name=n10009b sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 20 1350 0 1 {name=n10009c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1320 0 1 {name=n10009d sig_type=std_logic lab=VSS}
+T {delay capacitor, about 400 fF, holds ISNS off until Q1 and Q2 have decided alone (2 ms at tt, 8 ms at ss 0 C)} 40 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1320 0 0 {name=MGP L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1290 0 1 {name=n10010a sig_type=std_logic lab=CASG}
+C {lab_pin.sym} 340 1320 0 0 {name=n10010b sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 380 1350 0 1 {name=n10010c sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 380 1320 0 1 {name=n10010d sig_type=std_logic lab=VIN}
+T {raises CASG once DLY has fallen; long for a low leak} 400 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1320 0 0 {name=MGN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 1 {name=n10011a sig_type=std_logic lab=CASG}
+C {lab_pin.sym} 700 1320 0 0 {name=n10011b sig_type=std_logic lab=RST}
+C {lab_pin.sym} 740 1350 0 1 {name=n10011c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1320 0 1 {name=n10011d sig_type=std_logic lab=VSS}
+T {cuts the cascode as RST rises; off before MGP turns on} 760 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1320 0 0 {name=MGH L=8 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1100 1290 0 1 {name=n10012a sig_type=std_logic lab=CASG}
+C {lab_pin.sym} 1060 1320 0 0 {name=n10012b sig_type=std_logic lab=DLY}
+C {lab_pin.sym} 1100 1350 0 1 {name=n10012c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 1320 0 1 {name=n10012d sig_type=std_logic lab=VSS}
+T {holds CASG low through the delay against wiring kicks; long, so the current is small while DLY crosses mid-rail} 1120 1365 0 0 0.2 0.2 {}

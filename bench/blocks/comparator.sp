@@ -71,8 +71,10 @@ let tlate = tfired + 5u
 let above = v(vin) - v(xdut.s) + (time lt tlate)
 meas tran tcross when above=0 td=$&tlate fall=1
 meas tran tdrv when v(drv)=0.55 fall=1
-let tlast = tcross - 1u
-meas tran sheld find v(xdut.s) at=$&tlast
+* A time passed as $& keeps six digits, about 10 us at 3 s, and a measured time seven,
+* so S is read at the crossing itself and the delay is measured as one interval.
+meas tran sheld find v(xdut.s) when above=0 td=$&tlate fall=1
+meas tran tdelay trig above val=0 td=$&tlate fall=1 targ v(drv) val=0.55 td=$&tlate fall=1
 if tswap > 0 and tfired > 0 and tboost > 0 and treset > tfall and tdrv > tfired and tcross > tfired
   let cmp_iq_pa = 1e12*iq
   let cmp_decision_us = 1e6*(tfired - tswap)
@@ -82,7 +84,7 @@ if tswap > 0 and tfired > 0 and tboost > 0 and treset > tfall and tdrv > tfired 
   let cmp_swap_v = vfire
   let cmp_reset_pc = 1e12*ireset*(treset - tfall)
   let sampler_ratio = sheld/vsampled
-  let cmp_release_delay_us = 1e6*(tdrv - tcross)
+  let cmp_release_delay_us = 1e6*tdelay
   echo "sampler_ratio = $&sampler_ratio"
   echo "cmp_release_delay_us = $&cmp_release_delay_us"
   echo "cmp_iq_pa = $&cmp_iq_pa"

@@ -25,13 +25,15 @@ rsel_low rsel 0 {rlow}
 rsel_high rsel svin {rhigh}
 cout1 sout1 0 3f
 cout2 sout2 0 3f
-bswap swap 0 v = v(sout2) - v(sout1)
+bswap swap 0 v = min(v(sout2), v(svin)) - v(sout1)
 
 .control
 save v(out1) v(out2) v(xdut.vb) v(svin) v(swap) v(srst)
 
 * The first run of each range finds the swap on the ramp; the second falls to 88%
-* of that level and times how long the latch stays reset after RST ends.
+* of that level and times how long the latch stays reset after RST ends. The latch counts
+* as swapped once OUT1 is 50 mV below OUT2, and one still swapped as RST ends holds 0 ms.
+* OUT2 can sit above VIN for milliseconds after the fall, so the swap takes the lower of the two.
 foreach range 0 1
   if $range = 1
     alterparam rlow=1e12
@@ -63,12 +65,17 @@ foreach range 0 1
     delete all
     tran 100u $tend 0 1m uic
     meas tran swapped find v(swap) at=$tfall
+    meas tran swapfree find v(swap) at=$tfree
     let treswap = -1
-    meas tran treswap when v(swap)=0 rise=1 td=$tfree
-    if treswap > 0
-      let hold = 1e3*(treswap - $tfree)
+    meas tran treswap when v(swap)=50m rise=1 td=$tfree
+    if swapfree > 50m
+      let hold = 0
     else
-      let hold = 1e3*($tend - $tfree)
+      if treswap > 0
+        let hold = 1e3*(treswap - $tfree)
+      else
+        let hold = 1e3*($tend - $tfree)
+      end
     end
     if $range = 1
       echo "latch_level_h_v = $level"

@@ -311,6 +311,8 @@ Three bench faults were found on the way:
 
 ### Second fire at slow_cold, attempts
 
+The fourth cut meets these rows with the latch reset described there.
+
 Rows fire_repeat_l and fire_repeat_h (second fire level within 1% of the first) miss at slow_cold
 only: 1.02% and 1.41% in the sign-off run of fa99281, against 0.00003% at tt and fast_hot. A probe
 copy of the cycle bench that also writes the latch's VB, OUT1, OUT2 and RST (`signoff sim` at
@@ -445,15 +447,21 @@ release part is reworked, and the comparator is signed off alone in `signoff/com
 
 ### Planted circuit fault
 
-`tests/faults/ck_unit_on_s.patch` wires the third C_K unit to S in the schematic and in the
-layout, and the comparator configuration must then fail its sampler ratio row; a
-`signoff sim signoff/comparator.toml comparator --corner tt` on a patched copy read 0.920 against
-0.90. The fault first tried was the sampler's switches without their non-overlap (the charge-share
+`tests/faults/ck_unit_on_s.patch` puts the third C_K unit's bottom plate on VSS instead of KBOT in
+the schematic and in the layout, so the unit joins C_S, and the comparator configuration must then
+fail its sampler ratio row. With the drawn comparator of the fourth cut the fault's runs read
+0.925 at tt, 0.932 at fast_hot and 0.924 at slow_cold against 0.90. The slow_cold run took 12
+minutes of one core (`signoff sim signoff/comparator.toml comparator --corner slow_cold` on a
+patched copy with a longer time-out), against about 3 minutes without the fault, and the first CI
+run of the fourth cut stopped it at the bench's 12 minute time-out, which left the fault uncaught.
+The bench's time-out in the comparator configuration is now 30 minutes. The fault first tried was the sampler's switches without their non-overlap (the charge-share
 switch driven by FIRED directly), but the comparator bench at tt read a sampler ratio of 0.8784,
 as without the fault, because the sample switch opens within nanoseconds of FIRED, so it could not
 serve as a planted fault.
 
-### Release part: what the failing rows trace to (open)
+### Release part at 41899aa: what the failing rows traced to
+
+This is the state before the fourth cut, which mends these rows.
 
 The release part is unchanged at this commit. The rows below are still missed, and two trial
 schematics were measured and not kept. Each figure comes from `signoff sim` (schematic, sncd
@@ -507,3 +515,624 @@ at 1.05 V. MR_LK and MR_LN were removed.
   comparator_idle read 58 pA (limit 15) and the sampler ratio 0.862, against 0.877 at head. The
   trial with the pull-down on Y read the same idle current. Neither cause was found, and the
   whole-circuit benches were not run on either trial.
+
+## Fourth cut: release comparator, sampler hold and latch reset
+
+The three parts below were reworked side by side, each against its own benches with the other
+two at 41899aa, and then merged. Their figures are from `signoff sim` on the schematic comparator
+with stack, mirror and sncd extracted, at the commit each names. What the merge itself changed,
+and the whole-circuit figures after it, are in "Merge of the fourth cut".
+
+### Release comparator, fourth cut
+
+#### Design
+
+The nMOS pair MR_M1 (VIN) and MR_M2 (S) on the tail CS is kept, and so is its bias: the one-shot,
+the fall detector and the trickle, all gated by FIRED. What changed is which loads carry which
+current, and a second pair that decides while VIN stands still.
+
+- The lvt diodes MR_L1 and MR_L2 (W/L 1/1) stay on VIN. By KCL a diode carries only the pair
+  current, so it wastes nothing in the hold. They are ten times the W/L of the old 0.42/4, so that
+  X1 and X2 keep the pair out of deep triode at the one-shot current at ss 0 C.
+- The lvt copies MR_P1 and MR_P2 (1/1) sit on a rail VQ. MR_HQ ties VQ to VIN only while SHOTEND is
+  low (inside the one-shot). Otherwise VQ is fed by MR_FQ, a pfet_01v8 copy of the fall detector.
+  The copies were what leaked in the hold (an lvt device at VGS = 0 with its full drain voltage
+  across it), so they now run only when there is a current worth copying.
+- The fall detector copy is a second common gate MR_FC2 on F (0.42/2), switched by MR_TS2, into
+  the pfet_01v8 diode MR_FD. It takes about a quarter of the F current.
+- The hold pair decides while VIN stands still. Two lvt pMOS, MR_H1 (gate VIN, drain Y) and MR_H2
+  (gate S, drain ND), share the tail HTAIL. The nMOS mirror MR_HN and MR_HC (0.42/4) pulls Y down
+  with the S side. The tail MR_HT is twice MR_FD. An lvt pMOS pair can sit at a VGS below zero
+  because its tail source limits its current, so its off current does no harm. At ff 70 C it is
+  the only part that decides at picoamps.
+- MR_BO (2/1) mirrors MR_BD 2:1. MR_BD is fed by four pfet_01v8 of 0.42/8 in series from VIN. The
+  first of them, MR_BR1, has its gate on SHOTEND and is also the switch.
+- The trickle is eight nfet_01v8 of 0.42/8 in series (MR_T1 to MR_T8), about 25 pA at ff 70 C
+  against 51 pA with four.
+- MR_YF (pfet 0.42/1, gate RELB) pulls Y up once RELB starts to fall, and MR_YR (nfet 0.42/4, gate
+  FIREDB) parks Y low while not fired.
+- MR_LK, MR_LN and MR_LC are gone.
+
+#### Bench fault: sampler ratio and release delay in the comparator bench
+
+The earlier trial's sampler ratio of 0.862 at fast_hot came from a fault in the comparator bench,
+not from the circuit. `$&tlast` is expanded with six digits, so at 2.97 s `at=$&tlast` read S
+about 4 us after the crossing instead of 1 us before it. With a release under 1 us, FIRED had
+fallen by then, S had rejoined VIN, and the bench took VIN (1.152 V) for the held level. A probe
+(`signoff sim` of a copy of the bench at fast_hot) showed S at 1.1711 V up to the crossing. The
+same rounding gave the release delay its 1 us steps.
+
+The bench now reads S with `find ... when above=0` at the crossing itself, and it measures the
+delay as one `trig`/`targ` interval. We tried `set numdgt=12` first, and it does not change the
+expansion.
+
+| design | bench | sampler ratio at fast_hot | release delay at fast_hot |
+|---|---|---|---|
+| earlier second trial rebuilt | old | 0.8634 | 0 us |
+| earlier second trial rebuilt | new | 0.8776 | 0.276 us |
+
+The ratio still moves by a few tenths of a percent between runs. S holds exactly the same level
+(1.11175 V at tt in two designs), but the bench reads VIN at the FIRED crossing of 0.55 V, and its
+own VIN drop begins near there. The reading then depends on the slope of the FIRED edge.
+
+#### Attempts
+
+Every figure comes from `signoff sim signoff/leiharvestgate.toml BENCH --corner CORNER` on the
+schematic comparator, unless a probe is named. Probes are copies of the benches under build/probe/
+run through a scratch configuration.
+
+**The earlier second trial, rebuilt.** MR_L1, MR_L2, MR_P1 and MR_P2 (lvt, 1/1) sat on one rail VP,
+switched by MR_HS (gate SHOTEND), with pfet_01v8 diodes and copies of 1/1 on VIN in parallel.
+- Comparator bench (fixed bench): delay 0.29, 0.53 and 0.28 us, and sampler ratio 0.878 at
+  tt, slow_cold and fast_hot.
+- Accumulate at fast_hot: hold 564 pA, charge 157 pC. Drop at fast_hot: no release.
+- A probe of the hold (the accumulate bench with the supply split by block) showed
+  X1 = X2 = CS = VIN - 0.42 V. A pfet_01v8 diode needs 0.50 V at 10 pA at tt (0.58 V at ss 0 C,
+  0.38 V at ff 70 C), while the nMOS pair needs 0.18 V (0.24 V and 0.08 V). The standard diodes
+  therefore leave no headroom at any current, and the pair sits in triode with no steering. The
+  shared rail also joined X1, X2, NM and Y through the lvt devices, which drew 480 pA.
+
+**One switch per lvt device** (VP split into four switched rails): hold 203 pA at fast_hot. The
+comparator was still dead in the hold, for the headroom reason above. We dropped it.
+
+**Hold pair with starved copies, four-device trickle, HT equal to FD:** the comparator rows were
+met, with hold 197 pA and charge 85 pC at fast_hot, but the drop bench at fast_hot gave no
+release. A probe of the drop bench showed Y stuck at 0.35 to 0.40 V, because the copies on VQ and
+the hold pair pulled about equally.
+
+**HT four times FD, drawn as W = 1.68 in one finger:** Y went lower, not higher. MR_HT carried 1.2 pA
+against 7.1 pA in MR_FD, because a 1.68 um finger falls into a higher-threshold width bin. Four
+fingers of 0.42 um fixed it. MR_HN and MR_HC became 0.42/4, since at 1/1 their leak at ff 70 C
+(about 1 pA) matched the hold pair's current.
+
+**Partial release in the hold.** At fast_hot, Y then rose slowly to mid-rail as VIN crossed S. REL
+came as a partial pulse and FIRED glitched. C_K was reset and joined again, and S fell by 12%
+instead of releasing. MR_YF (positive feedback from RELB) fixed it: drop_l -1.11 mV, drop_h
+-1.78 mV, edge 24.8 us at fast_hot.
+
+**Stale Y.** In range H of the drop bench at tt, Y stayed latched high after a release. When the IP
+fired again at the end of RST, the FIRED edge was taken in one step in which EN also rose, and
+the gate released within 0.5 us ("closing edge ... incomplete"). MR_YR parks Y low while not fired,
+and the drop bench at tt then passed.
+
+**One-shot current.** With two 0.42/8 in series and MR_BO 2:1, the third fire of the accumulate bench
+drew 64.6, 76.3 and 89.0 pC at tt, slow_cold and fast_hot, against 30.9, 18.6 and 172.7 pC at head. A
+probe at slow_cold put 55.7 pC of it in the comparator within 0.2 ms of the fire. The square-law
+reference gives about 100 nA at VIN = 1.27 V at ss 0 C, and the tail and the copies each carry
+MR_BO's current.
+
+| reference | MR_BO | delay at slow_cold | third fire tt / slow_cold / fast_hot |
+|---|---|---|---|
+| two 0.42/8 | 2:1 | 0.60 us | 64.6 / 76.3 / 89.0 pC |
+| four 0.42/8 | 1:1 | 1.14 us | 32.8 / 32.0 / 67.6 pC |
+| four 0.42/8 | 2:1 (kept) | 0.83 us | 42.0 / 45.9 / 73.8 pC |
+| four 0.42/8, C_F doubled to 4 pF | 1:1 | 1.07 us | 33.1 / 32.1 / 68.0 pC |
+
+Doubling C_F costs VIN no charge, because the fall detector current circulates through C_F. It
+bought only 0.07 us, though, so it was not kept. A probe of the comparator bench at slow_cold
+splits the 0.87 us as follows: Y crosses mid-rail after 549 ns, then the output stage
+(MR_ON1 of L = 1 um) takes 127 ns to RELB, 91 ns to REL, and 30 ns from REL to DRV.
+
+**Hold pair tail halved** (MR_HT 2x, MR_FQ at L = 2): hold 217 to 198 pA and charge 73.8 to 69.5 pC at
+fast_hot. late_release at tt went from 15.7 to 17.0% (limit 20) and late_hold_release at fast_hot
+from 8.8 to 10.3%. Kept.
+
+#### Final figures (schematic comparator, commit ada71f1)
+
+Commands: `signoff sim signoff/leiharvestgate.toml comparator accumulate drop late --corner
+tt,slow_cold,fast_hot -j 2` and `signoff sim signoff/leiharvestgate.toml cycle release --corner
+tt,slow_cold,fast_hot --samples 0 -j 2`.
+
+| figure | tt | slow_cold | fast_hot | limit |
+|---|---|---|---|---|
+| release delay (us) | 0.551 | 0.867 | 0.523 | 1 |
+| comparator idle (pA) | 2.2 | 0.24 | 60.4 | 15 at tt |
+| sampler ratio | 0.8831 | 0.8793 | 0.8774 | 0.86 to 0.90, 0.87 to 0.89 at tt |
+| one-shot (us) | 101 | 197 | 56 | 50 to 200 |
+| comparator ramp current (nA) | 0.33 | 0.12 | 0.96 | 2.5 |
+| hold current (pA) | 23.3 | 5.5 | 197.8 | 100 |
+| charge, full stage (pC) | 9.7 to 40.9 | 11.3 to 45.7 | 7.6 to 69.5 | 60 |
+| gate drop L / H (mV) | 0.84 / -0.13 | 0.47 / 0.28 | -1.08 / -1.76 | 150 |
+| forced closing edge (us) | 20.9 | 19.2 | 24.8 | 50 |
+| release step L / H (%) | 15.0 / 14.0 | 14.6 / 13.8 | 15.5 / 14.4 | 8 to 20 |
+| cycle release L / H (%) | 12.8 / 12.5 | 12.5 / 12.4 | 13.1 / 12.7 | 8 to 20 |
+| chatter | 0 | 0 | 0 | 0 |
+| fire repeat L / H (%) | 0.0004 / 0.0002 | 1.02 / 1.44 | 0.00003 / 0.00002 | 1 |
+| overshoot L / H (%) | 0.36 / 0.12 | 0.25 / 0.09 | 0.50 / 0.22 | 3 |
+| cycle charge (pC) | up to 18.3 | up to 29.3 | up to 11.5 | 60 |
+| late release (%) | 17.0 | 15.5 | 15.2 | 8 to 20 |
+| late release after hold (%) | 14.7 | 14.7 | 10.3 | 8 to 20 |
+| S drift in hold (%) | 1.64 | -0.27 | 11.6 | at least -1 |
+
+fire_repeat at slow_cold is the latch's VB kick (see "Second fire at slow_cold"). It reads the same
+as at head.
+
+#### Open
+
+- **hold_current at fast_hot cannot reach 100 pA through the release part alone.** A probe of the
+  hold at ff 70 C (supply split by block, device currents at the end of the run) gives 33 pA in the
+  stack, 30 pA in the sncd and 21 pA in the gate. The comparator logic outside the release part
+  leaks about 30 pA (about 2 pA for each short inverter device), the VB reference MR_RL 19 pA and
+  the sampler's switch logic about 8 pA. That is about 140 pA before the release part's own
+  trickle, fall detector copy and hold pair (about 55 pA now).
+- **charge_fired_full_stage at fast_hot** is 40 pC of hold (198 pA for 0.2 s) plus about 30 pC of
+  the one-shot and the gate. It follows the hold current. Less one-shot current misses the
+  release delay at slow_cold (table above).
+- **S drifts at fast_hot** (the sampler leak, mended by the sampler hold below). In the drop bench, S
+  followed VIN up over the hold and then down, with an offset of about 26 mV. That offset is all
+  the overdrive the hold pair gets. It releases, but with little margin.
+- **Timestep jumps.** The glitch that MR_YR now masks was a FIRED edge with EN rising within 1 ns,
+  which the long EN delay cannot give physically. This is the kind of step that trtol = 0.1 was set
+  against.
+
+### Sampler hold (finding V2)
+
+S now sees a single diffusion, the drain of the inner sample switch MS_SI, and the well and
+source of that switch are held a few millivolts above S by a follower that runs only while
+fired. C_K no longer has a node of its own. Its top plate sits on S and its bottom plate KBOT is
+driven: KBOT is at VIN while S samples, so C_K holds no charge, and KBOT falls to VSS after the
+non-overlap, which takes S from VIN to 0.88 of VIN by the same 22 : 3 ratio as before. KBOT is a
+NOR of KJ and RESET, so it rises again only when the reset pulse ends, some 0.3 to 8 ms after
+the release, while S is back on VIN. The reset
+devices of C_K (MR_KR1, MR_KR2, MR_KP) and the charge-share switch MR_KS are gone, and with them
+the n+ junction on K that leaked toward VSS. MR_SS is replaced by the split switch. C_S and C_K
+keep their 25 units, so the sampler costs no more MIM area.
+
+The release comparator, VB's reference and the D1, D2, NAND, KJ and EN chain are unchanged.
+The follower takes its tail from the comparator's VB, so a change to MR_RL or MR_RD moves it.
+
+#### Devices
+
+| device | type, W / L (um) | nets (d g s b) | reason |
+|---|---|---|---|
+| MS_SO | pfet_01v8 0.42 / 4 | GUARD D2 VIN VIN | outer switch; opens on D2, after MS_SI, so its channel charge lands on GUARD and not on S; long for its leak into GUARD |
+| MS_SI | pfet_01v8 0.42 / 4 | S FIRED GUARD GUARD | inner switch, the one diffusion on S; its well follows S; at L = 4 the channel passes under 0.001 fA at 2 mV |
+| MS_BP1 | pfet_01v8 0.42 / 1 | KBM KJ VIN VIN | lifts KBOT to VIN while S samples; L = 1 for its leak in the hold |
+| MS_BP2 | pfet_01v8 0.42 / 1 | KBOT RESET KBM VIN | keeps KBOT low through RESET, so the kick of C_K on S comes after the release |
+| MS_BN | nfet_01v8 0.42 / 4 | KBOT KJ VSS VSS | drops KBOT after the non-overlap; long for its off current with VIN on KBOT |
+| MS_BR | nfet_01v8 0.42 / 4 | KBOT RESET VSS VSS | KBOT low while RESET is high |
+| MS_FA1 to MS_FA4 | nfet_01v8 0.84 / 8, in series | FMIR ... FTAIL, gates on S | follower input; four in series raise its VGS so that the mirror diode fits; 0.84 wide for matching |
+| MS_FB1 to MS_FB4 | nfet_01v8 0.84 / 8, in series | GUARD ... FTAIL, gates on GUARD | feedback side, matches MS_FA |
+| MS_FP1 | pfet_01v8 80 / 1, 40 fingers of 2 | FMIR FMIR VIN VIN | mirror diode; wide so its VSG leaves the input stack 0.18 V at ff 70 C |
+| MS_FP2 | pfet_01v8 86 / 1, 43 fingers of 2 | GUARD FMIR VIN VIN | three fingers more than MS_FP1, sets GUARD about 2.4 mV above S at ff 70 C |
+| MS_FE | nfet_01v8 0.42 / 4 | FTAIL FIRED FT_0 VSS | runs the follower only while fired; long for its off current |
+| MS_FT1 to MS_FT16 | nfet_01v8 0.42 / 8, in series | FT_0 ... VSS, gates on VB | tail, 3.6 pA at tt, about 11 pA at fast_hot, 1 pA at slow_cold |
+| CR_K1 to CR_K3 | MIM 6 x 6 | S KBOT | C_K, bottom plate driven |
+
+The new gate area is about 280 um2, most of it in MS_FP1 and MS_FP2 (166 um2).
+
+#### Why a follower, and the window it has to hold
+
+Device probes at ff 70 C (0.42 um pfet, junction areas from the kit's defaults): a p+
+diffusion on S leaks 1.6 fA per mV of reverse bias to its well near zero bias, and 62 fA at
+0.12 V. An n+ diffusion at 0.88 V leaks 72 fA toward VSS. At tt and ss 0 C the same junctions
+leak 50 to 1000 times less, and the gates of MR_M2 and MS_FA pass no current in the models.
+With C_S and C_K at about 1.9 pF:
+
+- hold_drift (-1% of a 0.974 V fire in 10 s) allows 1.9 fA downward, so GUARD may sit at most
+  1.2 mV below S;
+- late_hold_release (at least 8%, against 14.5% without the hold) allows S to rise by about 6%,
+  about 12 fA, so GUARD may sit up to about 7.5 mV above S.
+
+Only fast_hot is tight. No well at VIN can meet the upward side, so the well of the switch on S
+has to follow S.
+
+#### Attempts and failures
+
+Each figure is from `signoff sim` (schematic), either on the project's benches or on probe decks
+run through a scratch configuration in build/probe that includes `signoff/leiharvestgate.toml`.
+
+- First follower: a 5-transistor OTA with a W/L 1/4 nfet pair and a W/L 1/4 pfet mirror. The
+  mirror diode needs 0.45 V of VSG at 7 pA at ff 70 C, while the input device's source sits only
+  VGS (0.34 V) below S and S is only 0.12 V below VIN, so FMIR met FTAIL (5 mV apart) and the
+  input device ran in triode. GUARD settled 57 to 85 mV below S and S sank 12.7% in 10 s in a
+  standalone hold probe at fast_hot. This is the headroom problem the design notes named.
+- The fix is a higher VGS on the input side and a lower VSG on the mirror: four W/L 0.42/8
+  devices in series on each side and a W/L 40/1 mirror. FMIR then sits 0.12 to 0.18 V above
+  FTAIL at ff 70 C and 0.10 V at ss 0 C on the range L fire level. A single input device with a
+  W/L 20/1 mirror gave only 57 mV.
+- With both switches on FIRED the comparator bench read a sampler ratio of 0.8917 at tt
+  (`signoff sim signoff/leiharvestgate.toml comparator --corner tt`), over the 0.89 bar. A probe
+  showed GUARD kicked to 1.42 V, 0.165 V above VIN, by the outer switch's channel charge, which
+  reached S through the inner switch while it was still on. With MS_SO on D2 the ratio read
+  0.8822.
+- Trimming GUARD against S, late bench probe at fast_hot (`signoff sim build/probe/p.toml
+  lateprobe --corner fast_hot`):
+
+| MS_FP1 / MS_FP2 | GUARD less S | hold_drift | late_hold_release |
+|---|---|---|---|
+| 10 / 11 fingers of 4 um | +3.8 mV | +3.03% | 12.0% |
+| 10 fingers of 4 / 4.2 um | -0.75 mV | -0.73% | 14.7% |
+| 10 fingers of 4 / 4.3 um | -0.42 mV | -0.43% | 14.6% |
+| 10 / 10 fingers of 4 um | -1.39 mV | -1.34% (missed) | 14.7% |
+| 20 / 21 fingers of 2 um | +1.58 mV | +1.36% | 13.2% |
+
+  The kit's continuous model moves the threshold with finger width, so a ratio made of wider
+  fingers is not a clean ratio. Whole fingers of one width behave. The drain diffusion of
+  MS_FP2 on GUARD also leaks into GUARD at ff 70 C and shifts the offset, which is why the
+  sensitivity is about 55 mV per unit of ln(ratio) instead of n·UT.
+- Mismatch, standalone follower with S forced at 0.88 of 0.974 V, 3 s settle, `signoff sim
+  build/probe/p.toml mprobe --corner fast_hot --samples 40`: with the pair at W = 0.42 and the
+  mirror at 20 / 21 fingers, GUARD less S was 1.48 mV mean, 2.53 mV sigma, and 6 of 40 samples
+  fell below -1.2 mV. Doubling the pair width and the mirror width gave 1.51 mV sigma; with 40
+  / 43 fingers the mean is 2.66 mV, the sigma 1.48 mV, and 1 of 100 samples falls below -1.2 mV
+  (none above 7.5 mV).
+- The KBOT driver first had MS_BN at L = 0.5, and the comparator's current before the fire at
+  fast_hot rose from 57.6 pA (head) to 60.9 pA. With MS_BN at L = 4 and MS_BP at L = 1 it reads
+  60.3 pA. The rest is the n+ junctions of the input stacks, which sit near VIN while idle
+  (0.09 pA of it at tt).
+
+- With KBOT driven by KJ alone, KBOT rose as soon as FIRED fell and pushed S up by 0.12 of VIN
+  while the L = 4 switches were pulling it back to VIN. The cycle bench's overshoot rows (S less
+  VIN when FIRE falls) read it: 1.16 / 2.54% at tt, 0.92 / 2.26% at fast_hot and 1.66 / 2.70% at
+  slow_cold (range L / H), against 0.45 / 0.38% at tt at head (`signoff sim
+  signoff/leiharvestgate.toml cycle --corner tt --samples 0` on a checkout of 41899aa). They
+  were met, but with little margin. Holding KBOT low through RESET (MS_BP2, MS_BR) brought them
+  to 0.72 / 0.56% at tt, 0.51 / 0.48% at fast_hot and 1.18 / 0.74% at slow_cold.
+- At the range H levels the standalone follower probe gives GUARD 3.1 mV above S at fast_hot
+  (1.249 V), 1.6 mV at tt and 1.3 mV at slow_cold, against 2.6, 1.2 and 1.0 mV at the range L
+  levels.
+
+#### Leakage into S, by path
+
+Averaged from 1 s to 9.9 s after the fire in a probe copy of the late bench (10 s hold). A
+negative junction current flows from GUARD's well into S, upward.
+
+| corner | GUARD less S | MS_SI drain junction | MS_SI channel | gates on S | S over the hold |
+|---|---|---|---|---|---|
+| fast_hot | +2.4 to +1.7 mV | 3.0 fA upward | 0.0009 fA | 0 | +1.96% |
+| tt | +1.2 mV | 0.02 fA upward | 0.000002 fA | 0 | -0.10% |
+| slow_cold | +0.9 mV | 0.0013 fA upward | 0.00000002 fA | 0 | -0.08% |
+
+The small fall at tt and slow_cold is the bench's rshunt (1e16 Ohm to ground on every node,
+0.1 fA at 1 V), which the design cannot see.
+
+After the fire GUARD slews down from VIN, and the large MS_FP gates make it undershoot: 56 mV
+below S for about 2 ms at fast_hot, 80 mV for about 10 ms at tt and 125 mV for about 0.1 s at
+slow_cold, then it settles. The charge S loses in that time is under 1 fC at every corner.
+
+#### Results
+
+Final schematic (commit 560202c), `signoff sim signoff/leiharvestgate.toml BENCH --corner CORNER`:
+
+| row | tt | slow_cold | fast_hot | 41899aa |
+|---|---|---|---|---|
+| late_release (%) | 12.85 | 12.64 | 14.46 | 12.6 to 14.6 |
+| late_hold_release (%) | 13.48 | 13.71 | 12.70 | 0.09 at fast_hot |
+| hold_drift (%) | -0.099 | -0.084 | +1.96 | +11.55 at fast_hot |
+| sampler_ratio | 0.8830 | 0.8847 | 0.8838 | 0.878 |
+| comparator_idle (pA) | 2.14 | 0.25 | 61.0 | 2.01 at tt, 57.6 at fast_hot |
+| comparator_release_delay (us) | 1 | 2 (missed, as at head) | 0 | |
+| oneshot_width (us) | 100 | 197 | 56 | |
+| hold_current (pA, accumulate) | 48.3 | | 566.8 | 45.1 at tt, 556 at fast_hot |
+| release_l / release_h (%, cycle --samples 0) | 12.45 / 12.34 | 12.92 / 12.54 | 12.23 / 12.22 | 12.92 / 12.88 at tt |
+| overshoot_l / overshoot_h (%) | 0.72 / 0.56 | 1.18 / 0.74 | 0.51 / 0.48 | 0.45 / 0.38 at tt |
+| chatter | 0 | 0 | 0 | |
+| cycle, 20 samples at tt | chatter 0, release 10.06 to 13.84% (L), 10.61 to 13.26% (H) | | | |
+| two_stage_release (%) | 11.83 | 11.97 | 11.79 | 10.8 at tt |
+| release_step_l / _h (%) | 15.06 / 14.60 | 19.01 / 17.37 | 14.29 / 14.17 | 19.09 / 17.36 at slow_cold |
+| gate_drop_l / _h (mV) | 0.80 / -0.98 | | | |
+
+fire_repeat_l / _h at slow_cold read 1.02 / 1.43%, missed as at head.
+
+The follower adds 3.2 pA to the hold at tt and about 11 pA at fast_hot.
+
+#### Open points
+
+- Mismatch: 1 sample in 100 puts GUARD more than 1.2 mV below S at fast_hot, which would miss
+  hold_drift on that die. Doubling C_S and C_K (25 more 6 x 6 um units, about 900 um2 of MIM
+  and its spacing) would double the window; we did not do it.
+- The n-well of MS_SI and its junction to the substrate are not in the schematic models. The
+  follower sources that current, and it shifts GUARD by a little. An extracted run should
+  confirm the offset.
+- The mirror devices MS_FP1 and MS_FP2 are drawn side by side, not interleaved finger by finger,
+  and the two input stacks alternate unit by unit in one row rather than in a common centroid.
+
+### Latch reset and second fire (sncd)
+
+These notes cover the reset of the sense latch and the second fire level at slow_cold. Every
+figure comes from a `signoff sim` run; the command is given with each. Probe runs used copies of
+the latch and cycle decks that also write the latch nodes, under `build/probe/`, through
+`build/probe/drawn.toml` (the crossing corners plus tt, with the layout keys of stack, mirror and
+sncd) or `build/probe/schsncd.toml` (the same without the sncd's layout key). Neither is
+committed.
+
+#### What the reset did before
+
+The latch bench reported 150 ms of reset hold for the drawn latch at tt, slow_cold and fast_hot,
+but the probe shows the latch never reset. With MQS open, QS floats up to 0.05 to 0.12 V, the Q
+units keep a little current, and OUT1 and OUT2 stay where they were at the fire. At tt, OUT2 less
+OUT1 read +0.31 V as RST ended and the latch fell back to its reset side only 5 to 10 ms later; at
+slow_cold it stayed swapped for about 15 ms. The bench's `when v(swap)=0 rise=1` never triggers
+on a swap that is already positive, so it printed the full 150 ms.
+
+- `signoff sim build/probe/drawn.toml latch --corner tt --samples 0` (probe, drawn): swap +0.31 V
+  at the end of RST, negative only 10 ms later.
+- The same at slow_cold: swap +0.40 V at the end of RST, negative after about 15 ms.
+- The same at ss_hot: swap +0.21 V during RST and after it, negative after about 12 ms.
+
+On the schematic latch (the crossing runs), the swap happened to go negative during RST, so the
+bench saw the swap come back at once: `signoff sim crossings/crossings.toml latch --corner
+ss_hot --samples 0` gave 0.041 ms (L) and 0.021 ms (H). The probe shows why the latch decides
+for the fire as it restarts:
+
+- ISNS, cut by MCAS during RST, has been pulled to VSS by the mirror. When MCAS closes, OUT1
+  shares charge with it and drops by 0.12 V within nanoseconds (schematic, ss_hot).
+- QS drops from +0.1 V to 0 as MQS closes, and VB follows by -18 mV through the Q units, which
+  takes about 37% off the trip current for a few milliseconds.
+- At ss 70 C the string's 510 mV per decade leaves the sense current at about 60% of the trip
+  current at 88% of the fire level, so both kicks are enough to decide for the fire.
+
+The drawn latch differs from the schematic mainly by its wiring: OUT1 and OUT2 carry about 45 fF
+each against about 10 fF, which makes the ISNS charge share small, and QS coupled to RSTB by
+7.7 fF, which is where the -131 mV kick on QS at the fire came from.
+
+The bench now counts the swap from min(OUT2, VIN) less OUT1, calls the latch swapped once that
+passes +50 mV, and reads 0 ms for a latch still swapped as RST ends. The min() is needed because
+OUT2 stays above VIN for milliseconds after the bench's 20 us fall, which the first version of the
+change read as a swap (0 ms at slow_cold, range H, with OUT1 held at VIN).
+
+#### The new reset
+
+| device | size | reason |
+|---|---|---|
+| MPRE | pFET 0.42/1 | holds OUT1 at VIN during RST, so the comparator sees no fire and the latch restarts toward its reset side; long for a low leak into OUT1 |
+| MDP | pFET 0.42/1 | charges DLY at once as RST rises |
+| MDN | nFET 0.42/0.5 | discharges DLY once RST ends |
+| MDS | nFET 0.42/2, gate VB | starves that discharge with about sixteen Q units, so the delay follows the latch's own speed |
+| MCD | nFET 7/7 as a capacitor | about 400 fF on DLY |
+| MGP | pFET 0.42/1 | raises CASG, the cascode's gate, once DLY has fallen |
+| MGN | nFET 0.42/0.5, gate RST | cuts the cascode as RST rises |
+| MGH | nFET 0.42/8, gate DLY | holds CASG low through the delay against wiring kicks; long, so the current is small while DLY crosses mid-rail |
+| MSH | nFET 0.42/0.5, gate RSTB | VB hold between the reference (now VBR) and the Q gates (VB) |
+
+MCAS is now gated by CASG instead of RSTB. When RST ends, MQS closes at once and Q1 and Q2
+decide alone, four units against one, from OUT1 at VIN. ISNS joins 2 to 8 ms later, after the
+latch has settled on its reset side, so neither the ISNS charge share nor the VB kick can flip it.
+A probe of the latch bench (`signoff sim build/probe/drawn.toml latch --corner C --samples 0`)
+puts CASG up 1.9 to 2.5 ms after RST ends at tt and 7.6 to 8.1 ms at slow_cold, while the latch
+is 100 mV into its reset side within 1.5 ms at slow_cold and at once at tt. MSH opens before MQS
+on RSTB's fall and closes after it on its rise, because its source sits at VB.
+
+Cost: no idle current (DLY sits at VSS and CASG at VIN between fires). The idle bench reads
+104.3 / 114.1 pA at tt, 25.8 / 35.7 pA at slow_cold and 443.3 / 473.8 pA at fast_hot, against
+104.5 / 114.3 pA and 473.4 pA (H, fast_hot) before. Each reset charges DLY (about 0.5 pC) and
+passes a small crowbar through MGH; the cycle bench's charge drawn while fired reads 8.9 to
+15.5 pC at slow_cold (was 6.4 to 15.7).
+
+#### Rows at the sign-off corners
+
+From `signoff sim signoff/leiharvestgate.toml BENCH --corner C --samples 0` on commit 78ca0b7
+(sncd, stack and mirror extracted), with the figures of 41899aa from the project's results
+table and notes:
+
+| row | tt | slow_cold | fast_hot | before (tt / slow_cold / fast_hot) |
+|---|---|---|---|---|
+| fire_repeat_l (%) | 0.0002 | 0.48 | 5e-6 | 3e-5 / 1.02 / 3e-5 |
+| fire_repeat_h (%) | 2e-5 | 0.93 | 4e-5 | 3e-5 / 1.41 / 3e-5 |
+| chatter | 0 | 0 | 0 | 0 / 0 / 0 |
+| fire level L (V) | 1.1453 | 1.2292, 1.2352 | 0.9730 | 1.1468 / 1.2429 / 0.9740 |
+| fire level H (V) | 1.5014 | 1.6517, 1.6671 | 1.2453 | 1.5035 / 1.6828 / 1.2453 |
+| latch_reset_l, _h (ms) | 150, 150 | 150, 150 | 150, 150 | 150 on the old bench, which missed a latch still swapped |
+| iq L, H (pA) | 104.3, 114.1 | 25.8, 35.7 | 443.3, 473.8 | 104.5, 114.3 at tt; 473.4 (H) at fast_hot |
+
+The idle bench at tt 70 C reads 247.7 / 264.7 pA, as before. The cycle bench with its 20
+mismatch samples at tt (`signoff sim signoff/leiharvestgate.toml cycle --corner tt --samples
+20`) reads two cycles in each range and chatter 0 in every sample.
+
+#### Attempts
+
+Every run below is on the design of its item; the cycle runs are `--samples 0`.
+
+1. OUT1 and OUT2 shorted by a pFET (MEQ, gate RSTB) during RST instead of MPRE, with the delay
+   and the hold, schematic latch (`build/probe/schsncd.toml`):
+   - latch at ss_hot and slow_cold: 150 / 150 ms;
+   - cycle at slow_cold: fire_repeat 0.30% (L), 0.54% (H), chatter 0; at tt: 1e-5%, chatter 0;
+   - cycle at fast_hot: chatter 8, second fire 12.8% below the first, fire levels down to 0.64 V.
+2. The same drawn, first layout: `signoff run signoff/sncd.toml` failed latch_reset_l with
+   0.001 ms at all three corners. RSTB ran beside OUT2 (9.1 fF) and CASG (10.1 fF), and VBR's
+   column sat beside RSTB's (10.3 fF). As RST ended, OUT2 rose 0.17 V over OUT1 and the floating
+   CASG rose to 0.12 V. The rows were reordered so that RSTB and RST run beside neither OUT2, VB
+   nor VBR, the reset nets joined left of the rows, and MGH was added to hold CASG. After that
+   RSTB couples less than 0.5 fF into OUT1, OUT2, VB, VBR and QS, and the sncd configuration
+   passes.
+3. Item 2 in the whole circuit: `signoff sim signoff/leiharvestgate.toml cycle --corner
+   slow_cold` gave chatter 5 and fire_repeat 13.1% / 12.9%; at fast_hot chatter 7 and 12.8% /
+   12.8%. With OUT1 and OUT2 shorted, both sat at mid-rail (0.53 V at VIN 0.85 V, fast_hot), and
+   the comparator's OUT1 copy saw a fire as soon as RST ended; DEC rose 9 us later. MEQ was
+   replaced by MPRE.
+4. MPRE (first committed cut, 0132710):
+   - cycle at slow_cold: 0.023% (L), 1.337% (H), chatter 0;
+   - cycle at fast_hot: 4e-5% / 3e-5%, chatter 0; at tt: 3e-4% / 2e-4%, chatter 0;
+   - latch at tt, slow_cold, fast_hot: 150 ms in both ranges.
+5. VIN joined left of the rows (VBR to VIN wiring from 19.4 to 11.4 fF): cycle at slow_cold
+   0.529% (L), 1.053% (H), chatter 0.
+6. Item 5 with the reference twice as wide (ML 160 um, MR 64 um): 0.947% / 1.000% at slow_cold;
+   idle at tt 70 C 283.4 / 301.6 pA against 247.7 / 264.7 pA. Not kept.
+7. VB alone joined left of the rows (VB to OUT2 wiring from 6.5 fF to below 0.5 fF): 0.192% /
+   1.151% at slow_cold.
+8. VB and VIN both joined left: 0.624% / 0.901% at slow_cold, chatter 0; tt 2e-4% / 3e-4%,
+   fast_hot 1e-5% / 3e-5%, chatter 0 (commit 4f6f7e9).
+9. Item 8 without the hold (MSH's gate tied to VIN for the run): 0.013% / 1.004% at slow_cold.
+   The hold stays.
+10. Item 8 with MDS 0.42/2 and MCD 7/7, which takes three quarters of MDS's gate area off VB
+    (the delay stays near 8 ms at slow_cold): 0.483% / 0.926% at slow_cold, 2e-4% / 2e-5% at tt, 5e-6% / 4e-5% at
+    fast_hot, chatter 0 at all three. This is the design now.
+11. Item 10 without the hold (MSH removed, VBR and VB one node again), VB and VIN joined left:
+    cycle at slow_cold 0.650% / 1.046%, chatter 0; `signoff sim signoff/leiharvestgate.toml
+    comparator latch --corner slow_cold`: oneshot 203 us, trip current 5.85 / 32.7 / 50.6 pA
+    (unchanged).
+12. Item 11 with VIN back right of the rows (VB alone left): cycle at slow_cold 0.554% / 0.986%,
+    chatter 0; at tt 4e-4% / 4e-4% and at fast_hot 3e-5% / 2e-6%, chatter 0; oneshot 205 us at
+    slow_cold; trip current at tt 28.3 / 60.3 / 102.7 pA (slopes 2.80 and 1.24 %/K) and at
+    fast_hot 66.7 / 115.1 / 196.0 pA; idle unchanged within 2.5 pA. But the crossing run at
+    sf_hot missed latch_reset_h with 0.272 ms: QS drifts to 0.2 V during RST, and without the
+    hold its return to 0 as MQS closes pulls VB down by 56 mV. VB takes 2 to 3 ms to recover at
+    70 C, and the delay there was only 0.25 ms, so the latch fired when ISNS joined.
+13. Item 12 with MDS 0.42/8 (delay 0.8 ms at sf_hot): sf_hot still 0.783 ms (H); cycle at
+    slow_cold 0.505% / 0.990%.
+14. Item 12 with a full Q unit as the starve device (MDS1 to MDS4, 0.42/8 each): the crossing
+    latch run at sf_hot holds 150 / 150 ms, but the cycle at slow_cold reads 0.299% / 1.068%,
+    which misses fire_repeat_h.
+
+Items 11 to 13 were not kept. The design handed back is item 10 (commit 97a79da).
+
+#### Side effects on other rows
+
+The hold isolates VB from the reference whenever RST is high, and the comparator holds RST high
+during its power-up reset (VIN 0.22 to 0.37 V in the cycle bench). VB stays near 0 V through it
+and then starts from the reference's level, which at 0 C leaves it behind for the rest of the
+ramp. A probe of the comparator bench at slow_cold (`build/probe/cmp.sp`, VB written) reads VB
+at 0.146 V against 0.209 V at 0.8 s, and 0.3208 V against 0.3297 V at the fire (2.67 s). The
+smaller VIN and OUT2 coupling of VB accounts for about 3.4 mV of that (item 12 reads 0.3261 V).
+
+- `signoff sim signoff/leiharvestgate.toml comparator --corner slow_cold`: the latch now trips
+  30 ms earlier on that bench's sense current, at a VIN 15 mV lower, and the one-shot, whose
+  width follows VIN, reads 215 us against 197 us. Row oneshot_width (at most 200 us at
+  slow_cold) is lost. The first cut (0132710) read 210 us and item 12 without the hold 205 us,
+  so every variant tried costs it; the row had 3 us of margin.
+- The first fire at slow_cold falls about 1% (1.229 / 1.652 V against 1.243 / 1.683 V), inside
+  the fire_l_corners and fire_h_corners rows.
+- `signoff run signoff/comparator.toml` passes (DRC, LVS, sampler ratio, fault).
+- `signoff sim signoff/leiharvestgate.toml accumulate --corner tt,slow_cold,fast_hot`:
+  charge_fired_full_stage 173.1 pC and hold_current 557.8 pA at fast_hot, against 172.7 pC and
+  556.0 pA; both stay missed as before.
+
+We kept the hold. Without it (items 11 to 14) the one-shot reads 205 us and the trip current is
+unchanged, but the restart at sf_hot needs a delay of a whole Q unit, after which range H's
+second fire misses at 1.07%. A hold that stays closed through the power-up reset would keep most
+of both, but the latch cannot tell that reset from a fire at its ports.
+
+#### Why range H still has a deficit
+
+VB couples to VIN by about 0.075 V/V (ML's gate-drain overlap, about 20 fF, and wiring), while
+its settled value rises only about 0.01 V/V between 1.5 and 1.7 V. On the charging ramp
+(0.5 V/s) VB therefore rides above its settled value by about the coupling times the ramp rate
+times the reference's time constant. The fast fall at the release takes the full coupling off
+VB, and during the 0.42 s recharge the lead only partly builds up again, so VB is about 4 to 5 mV
+short at the second fire in range H. In range L the settled value rises about as fast as the
+coupling, so there is little lead. The lead depends on the coupling capacitance and the
+reference's transconductance, not on VB's total capacitance. A larger capacitor on VB would make
+it worse, and a wider reference raises the overlap with the current. Items 5 to 8 lower the
+wiring part. ML's overlap is what is left.
+
+#### Trip current
+
+`signoff sim signoff/leiharvestgate.toml latch --corner C` on the design now, against the same
+on commit 41899aa:
+
+| corner | 0 C (pA) | 27 C (pA) | 70 C (pA) | before: 0 / 27 / 70 C (pA) |
+|---|---|---|---|---|
+| tt | 25.3 | 60.3 | 101.6 | 27.4 / 61.0 / 102.9 |
+| slow_cold | 4.96 | 32.3 | 50.1 | 5.75 / 32.8 / 51.0 |
+| fast_hot | 65.8 | 114.8 | 194.9 | 66.1 / 114.8 / 195.8 |
+
+The slopes at tt read 3.21 and 1.21 %/K against 2.97 and 1.22 %/K; both rows stay missed. The
+27 and 70 C figures are within 2%. The 0 C figure moves because the bench steps VIN from 0 to
+1.1 V and finds the trip 1 to 3 s later, before VB has settled at 0 C. A probe of that run at tt
+(`build/probe/trip.sp`, the bench's trip part at 0 C only, run on both designs) shows VB lifted
+to 0.075 V by the step against 0.100 V before, since VB now couples less to VIN. VB then reads
+0.301 V against 0.305 V at 1 s, and 0.3212 V against 0.3221 V at 2 s, so the settled trip
+current is unchanged and the row sees the bench's settling. MDS's gate on VB accounted for
+0.5 pA of it at tt (24.8 pA with MDS 0.42/8).
+
+#### Crossing corners
+
+`signoff sim crossings/crossings.toml latch --corner CORNER --samples 0` (schematic latch, as
+that configuration has no layout keys):
+
+| corner | latch_reset_l (ms) | latch_reset_h (ms) | before, old bench (L / H, ms) |
+|---|---|---|---|
+| ss_hot | 150 | 150 | 0.041 / 0.021 |
+| ff_cold | 150 | 150 | 150 / 0.033 |
+| sf_cold | no swap on the range L ramp | | the same |
+| sf_hot | 150 | 150 | 0.002 / 0.002 |
+| fs_cold | 150 | 150 | 150 / 150 |
+| fs_hot | 150 | 150 | 0.227 / 0.091 |
+| ss_passives_low | 150 | 150 | 0.032 / 0.015 |
+| ff_passives_high | 150 | 150 | 0.007 / 0.004 |
+
+At sf_cold the latch does not swap below 1.5 V in range L, so the bench stops as before. At
+sf_hot the reset figures are printed and the trip part then stops with no crossing, also as
+before. The cycle bench at every crossing corner, `signoff sim crossings/crossings.toml cycle
+--corner C --samples 0`, now reads chatter 0 at all eight (3 at ss_hot and 4 at
+ff_passives_high before), with fire_repeat at most 0.35% / 0.54% (ss_passives_low) and
+0.32% / 0.62% (fs_cold).
+
+#### Still open
+
+- oneshot_width at slow_cold is lost (215 us against 200), see the side effects above.
+- fire_repeat_h at slow_cold reads 0.93%, inside the row with little margin. What is left is VB's
+  lead on the charging ramp, set by ML's gate-drain overlap and by the reference's current. A
+  wider reference helps range H but pushes range L's second fire up (item 6) and costs 35 pA at
+  tt 70 C.
+- The delay's length was not swept; its margin over the latch's settling is about five times
+  at slow_cold.
+
+### Merge of the fourth cut
+
+The three schematics were merged as sets of lines: every line that either side removed is gone,
+and every line either side added is kept. The merged comparator netlist was compared device by
+device with the union of both sides' changes against 41899aa and matched on all 212 devices.
+
+- **Drawing.** `layout/draw.tcl` draws the follower, the split switch (MS_SI in a well of its own
+  on GUARD), C_K with its bottom plates on KBOT, and the release comparator's new devices. The
+  comparator configuration reads DRC and LVS clean and sampler ratios of 0.886 (slow_cold), 0.887 (tt) and 0.895 (fast_hot) extracted in the CI run of aa4d76d.
+  MS_FP1 and MS_FP2 are drawn side by side and not interleaved, and the input stacks alternate
+  unit by unit in one row rather than in a common centroid.
+- **Power-up of the drawn comparator.** Extracted, the comparator bench at slow_cold found DEC set
+  at 0.33 V of VIN on the ramp from zero, with FIRED following and the IP drawing about 25 uA at
+  0.38 V, so no release was ever seen. The schematic and the drawing of 41899aa power up with
+  DECB rising on an early RSTP pulse. In the new drawing RESETB rose a little sooner, the RSTP
+  pulse never came, DECB stayed near VSS and DEC's own feedback set it. The caps on DEC, DECB,
+  RSTP and RESETB differ by only 10 to 25% between the two drawings, so the power-up state rested
+  on a race of femtoamp currents. CDB, a MIM capacitor from VIN to DECB, now holds DECB near VIN on
+  the ramp whatever the wiring. At 6 x 6 um (74 fF) it also slowed DEC's snap, and the comparator
+  bench at tt read a sampler ratio of 0.8917 (VIN at the FIRED crossing 12 mV lower), over the
+  0.89 bar. At 3 x 3 um it reads 0.8829 at tt, as without it, and the drawn comparator powers up
+  with DEC at 0.02 V at slow_cold (`signoff sim` of a probe copy of the comparator bench through
+  a scratch copy of `signoff/comparator.toml`).
+- **One-shot.** With the latch reset of the fourth cut the one-shot read 216 us at slow_cold
+  against 200, because the latch now trips at a lower VIN in the comparator bench and the chain's
+  current follows VIN less the pMOS threshold. The chain's devices went from L = 8 to 7.3 um: 51,
+  93 and 200 us at fast_hot, tt and slow_cold in the sign-off run. Both ends sit on their limits,
+  and no length meets both with margin, because the chain spreads 3.9 times over the corners
+  against a 4 times window. A one-shot timed by a resistor and a MIM capacitor would spread less,
+  and has not been built.
+- **Whole circuit.** `signoff run signoff/leiharvestgate.toml` (schematic comparator and gate)
+  passes 56 of 63 items in the CI run of aa4d76d, and every row missed is on the pending list. The same run with the
+  comparator extracted (a scratch copy of the configuration with its layout key) passes 49 of 63.
+  There the release comes 1.9 to 4.3 us after VIN crosses S, so release_step_l reads 22.0 to
+  23.4% and late_release 20.7 to 29.0%. The one-shot reads 209 us at slow_cold and
+  startup_gate_follows_vin 0.18 V at slow_cold. The release comparator's high-impedance nets
+  (Y, X1, X2, NM, ND) carry wiring of the same order as their devices' own capacitance, so the
+  whole circuit keeps the comparator's schematic until the release part is drawn tighter.
+- **Crossing corners.** `make crossings` at 1298cfc ran with stack, mirror and sncd extracted, as
+  the sign-off does; the runs at fa99281 had simulated all five blocks from their schematics, and
+  most of the chatter and reset failures recorded then were the schematic latch's. Now the latch
+  holds its reset at seven of the eight crossing corners and the cycle bench shows no chatter in
+  the 20 samples at slow_cold and at fast_hot, and the drop bench meets its rows on all 20 samples
+  at slow_cold. What still misses is on the pending list. The largest is fs 70 C, where the
+  latch's trip current falls to 11 pA at 70 C against a string that still conducts, so both ranges
+  fire near 0.6 V and release at once: the Q units are nMOS and the string is mostly pMOS, and
+  a skewed process moves them apart.
