@@ -75,6 +75,10 @@ meas tran tdrv when v(drv)=0.55 fall=1
 * so S is read at the crossing itself and the delay is measured as one interval.
 meas tran sheld find v(xdut.s) when above=0 td=$&tlate fall=1
 meas tran tdelay trig above val=0 td=$&tlate fall=1 targ v(drv) val=0.55 td=$&tlate fall=1
+* VIN's slope through S, over 5 mV either side
+let upper = sheld + 5m
+let lower = sheld - 5m
+meas tran tspan trig v(vin) val=$&upper td=$&tlate fall=1 targ v(vin) val=$&lower td=$&tlate fall=1
 if tswap > 0 and tfired > 0 and tboost > 0 and treset > tfall and tdrv > tfired and tcross > tfired
   let cmp_iq_pa = 1e12*iq
   let cmp_decision_us = 1e6*(tfired - tswap)
@@ -85,8 +89,10 @@ if tswap > 0 and tfired > 0 and tboost > 0 and treset > tfall and tdrv > tfired 
   let cmp_reset_pc = 1e12*ireset*(treset - tfall)
   let sampler_ratio = sheld/vsampled
   let cmp_release_delay_us = 1e6*tdelay
+  let cmp_release_slope_mv_us = 1e-2/tspan*1e-3
   echo "sampler_ratio = $&sampler_ratio"
   echo "cmp_release_delay_us = $&cmp_release_delay_us"
+  echo "cmp_release_slope_mv_us = $&cmp_release_slope_mv_us"
   echo "cmp_iq_pa = $&cmp_iq_pa"
   echo "cmp_decision_us = $&cmp_decision_us"
   echo "rst_ms = $&rst_ms"
