@@ -32,7 +32,7 @@ plots: deps layout
 	python3 tools/layout_png.py $(DRAWN)
 
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 test: deps
 	python3 -m pytest -q tests

@@ -65,6 +65,17 @@ def block_parameters(folder, header, netlist, temps, tag):
     return trips, strings
 
 
+def netlist_kinds(netlist):
+    """{cell: 'extracted' or 'schematic'}, from the comment line above each .subckt of the sign-off's netlist."""
+    kinds, above = {}, ""
+    for line in Path(netlist).read_text().splitlines():
+        if line.lower().startswith(".subckt "):
+            kinds[line.split()[1]] = "extracted" if "extracted" in above else "schematic"
+        if line.strip():
+            above = line
+    return kinds
+
+
 # MODEL
 def fire_at(trips, strings, name, temp):
     """V_fire of one range at temp, from the fitted blocks."""
@@ -102,7 +113,11 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     if temp not in TEMPS:
         raise fit.ModelInputError(f"the corner's {temp:g} C is not one of the model's run temperatures {TEMPS}")
-    report = {"corner": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"], "temp_c": temp}
+    report = {"corner": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"], "temp_c": temp,
+              "netlists": netlist_kinds(netlist),
+              "runs": {"string": "model/decks/string.sp", "latch": "model/decks/trip.sp", "comparator": "bench/blocks/comparator.sp",
+                       "transistor fire": "model/decks/ramp.sp", "noise": "model/decks/noise.sp",
+                       "mismatch": f"string and latch runs with the kit's mismatch, seeds 1 to {BLOCK_SAMPLES}"}}
 
     # BLOCKS AT THE CORNER
     trips, strings = block_parameters(folder, header, netlist, TEMPS, "")
@@ -162,20 +177,12 @@ def main():
             devices = strings_k[name][temp]["devices"]
             level, _, gain = fire_at(trips_k, strings_k, name, temp)
             samples[name].append([v for v, _ in devices] + [np.log(gain), np.log(fit.trip_at(trips_k, temp)(level)), level])
-    rng = np.random.default_rng(MODEL_SEED)
     report["mismatch"] = {"block_samples": BLOCK_SAMPLES, "model_draws": MODEL_DRAWS, "seed": MODEL_SEED}
     for name in ("L", "H"):
         table = np.array(samples[name])
         spread = table[:, :-1].std(axis=0, ddof=1)
         level, devices, gain = fires[name]
-        drawn = []
-        for _ in range(MODEL_DRAWS):
-            shift = rng.normal(0, spread)
-            moved = [(v + dv, s) for (v, s), dv in zip(devices, shift[:len(devices)])]
-            trip = fit.trip_at(trips, temp)
-            scale = np.exp(shift[len(devices) + 1])
-            drawn.append(levels.fire_level(lambda vin: trip(vin) * scale, gain * np.exp(shift[len(devices)]), moved, 4))
-        drawn = np.array(drawn)
+        drawn = levels.fire_spread(devices, gain, fit.trip_at(trips, temp), spread, MODEL_DRAWS, MODEL_SEED)
         releases = drawn * comparator["sampler_ratio"] - slope * 1e-6 * comparator["cmp_release_delay_us"]
         report["mismatch"][name] = {"spread": spread.tolist(), "block_fire_v": table[:, -1].tolist(),
                                     "fire_mean_v": drawn.mean(), "fire_sigma_v": drawn.std(),

@@ -1,5 +1,3 @@
-"""Fire and release levels of leiharvestgate from its block parameters."""
-
 import numpy as np
 from scipy.optimize import brentq
 
@@ -40,6 +38,19 @@ def fire_level(trip_current, gain, devices, iterations=20):
     for _ in range(iterations):
         level = string_voltage(trip_current(level) / gain, devices)
     return float(level)
+
+
+def fire_spread(devices, gain, trip_current, spread, draws, seed):
+    """V_fire over a Monte Carlo of the block parameters: each device's V_ref, ln a and ln I_T
+    drawn from normal spreads (sigma in that order), with a seeded generator."""
+    rng = np.random.default_rng(seed)
+    drawn = np.empty(draws)
+    for k in range(draws):
+        shift = rng.normal(0, spread)
+        moved = [(v + dv, s) for (v, s), dv in zip(devices, shift[:len(devices)])]
+        scale = np.exp(shift[len(devices) + 1])
+        drawn[k] = fire_level(lambda vin: trip_current(vin) * scale, gain * np.exp(shift[len(devices)]), moved, 4)
+    return drawn
 
 
 def release_level(fire, ratio, slope, delay):

@@ -171,7 +171,7 @@ notes in `doc/notes.md` record each failure met on the way and the open problems
 The project needs the sign-off command `signoff`, which runs every bench at the corners and
 mismatch samples and holds each figure to the specification. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. Rows not met yet are listed in `signoff/pending`. It also needs ngspice
-(45), xschem, Magic, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, pytest and
+(45), xschem, Magic, the SKY130 PDK under `$PDK_ROOT` and Python 3 with numpy, scipy, pytest and
 matplotlib (the layout plots also use the klayout Python module).
 
 ## Use

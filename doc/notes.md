@@ -1136,3 +1136,32 @@ device with the union of both sides' changes against 41899aa and matched on all 
   latch's trip current falls to 11 pA at 70 C against a string that still conducts, so both ranges
   fire near 0.6 V and release at once: the Q units are nMOS and the string is mostly pMOS, and
   a skewed process moves them apart.
+
+## Model
+
+The model (`model/`) takes each string device's gate-source voltage against the string current,
+the mirror gain, the latch's trip current against VIN, the sampler ratio, the release delay and
+the VIN slope through S from block runs at the sign-off corner, and fits
+V_fire = sum of Vgs_i(I_T / a). The model bench compares it with the fire level of the whole
+circuit on a forced VIN ramp at 0.5 V/s at the same corner. Two failures came first, both found
+with `signoff sim` of a scratch configuration holding the model bench, at tt and at the
+temperatures 0, 27 and 70 C that the bench sweeps.
+
+- **Leakage counted as string current.** The first string run read the string current at the
+  VIN source. At 70 C the RSEL switches' well leaks about 2.4 pA from VIN to the substrate beside
+  the string, against a string current of about 22 pA at the fire, so every device's Vgs was
+  fitted about 10% too high in current and the model's range L level at tt 70 C read 0.890 V
+  against 0.946 V on the ramp (5.9% low). The string current is now read by a 0 V source between
+  the stack's TAIL and the mirror diode, and the leakage is kept apart as a term of the idle
+  current. The 70 C level then read 0.941 V.
+- **Settled reference.** The first trip run stepped VIN to each level and let the latch settle
+  for 1 s before the sense current rose. At 0 C the latch's VB then sits at 0.321 V, against
+  0.329 V on the ramp of the whole circuit, where the reference still lags VIN, and the latch
+  trips at about 33 pA instead of 42 pA. The model's range L level at tt 0 C read 1.238 V
+  against 1.262 V (2.0% low). The trip run now ramps VIN at 0.5 V/s, as the cycle bench does, and
+  starts the sense current so that the trip falls near each level. The 0 C level then read
+  1.266 V (L) and 1.694 V against 1.676 V (H).
+
+The latch's own current for the idle model comes from a separate run of the same deck in which VIN
+steps from 0.8 to 1.6 V and holds each step for 1.5 s, because the current drawn on the ramp is
+lower than the settled one (40 pA against 70 pA at 1.0 V, tt 27 C).
