@@ -3,7 +3,7 @@ CELLS := stack mirror sncd comparator gate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/leiharvestgate.toml
 
-.PHONY: all deps netlists layout plots test cycle signoff results crossings clean
+.PHONY: all deps netlists layout plots test cycle signoff results datasheet crossings clean
 
 all: netlists layout
 
@@ -45,6 +45,13 @@ cycle: deps netlists
 
 results:
 	python3 tools/results_table.py build/signoff/leiharvestgate
+
+# doc/datasheet.md and its plots from the last sign-off and the drawn blocks' LVS runs; simulates nothing.
+# MODEL=folder takes the model figures from a signoff sim run of the model bench instead.
+RUN := build/signoff/leiharvestgate
+datasheet: deps
+	python3 tools/datasheet.py $(RUN) $(if $(MODEL),--model $(MODEL))
+	python3 tools/datasheet_plots.py $(RUN) $(if $(MODEL),--model $(MODEL))
 
 signoff: netlists layout
 	signoff run $(CONFIG)

@@ -129,6 +129,10 @@ The typical cycle of both ranges, from the schematic comparator and gate with th
 extracted, is in `doc/cycle_tt.png` (written by `make cycle`, a `signoff sim` of the cycle bench at
 tt with no mismatch samples, on the design of commit 1298cfc).
 
+The [leiharvestgate datasheet](doc/datasheet.md) gives the figures of the sign-off run for both
+ranges with min, typ and max, together with the model's figures and the area, and `make datasheet`
+writes it.
+
 ## How it works
 
 - **stack** (`xschem/stack.sch`): a string of diode-connected devices from VIN to TAIL. Range L
