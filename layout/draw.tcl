@@ -179,8 +179,9 @@ proc tap_pad {x1 y1 y2} {
 # ROWS
 # A row is a list of devices {name type w l nf {pad nets left to right} gate_net}, an optional
 # well net for a pMOS row, and a y. Pads route up to one metal2 track per net above the row,
-# gates down to one track per net below it. Returns the row's tracks as net -> list of y.
-proc row {devices y well {gap 1.0}} {
+# gates down to one track per net below it. indent moves the first device right. Returns the
+# row's tracks as net -> list of y.
+proc row {devices y well {gap 1.0} {indent 0.0}} {
     global tracks extent pitch
     set kind [expr {$well eq "" ? "p" : "n"}]
 
@@ -201,7 +202,7 @@ proc row {devices y well {gap 1.0}} {
     set device_y [expr {$strip_y2 + 0.8}]
 
     # a strip beside a device too tall for the strips below and above it
-    set x 2.0
+    set x [expr {2.0 + $indent}]
     set placed {}
     set sides {}
     set top $device_y
@@ -580,7 +581,9 @@ proc begin {cell {track_pitch 0.8}} {
 
 # SCHEMATIC CHECK
 # Devices and ports of a subcircuit in an xschem netlist. Each device is name -> {type w l nf
-# {drain gate source body}} for a transistor and {type w l 1 {top bottom}} for a MIM capacitor.
+# {drain gate source body} copies} for a transistor and {type w l 1 {top bottom} copies} for a
+# MIM capacitor, where copies is the product of m, mult and MF. A unit of a vectored instance,
+# XMS_FP1[7], is named xms_fp1_7, since Magic reads brackets in a cell use as an array index.
 proc netlist {path} {
     set file [open $path]
     set text [regsub -all {\n\+} [read $file] " "]
@@ -592,24 +595,32 @@ proc netlist {path} {
         if {![regexp -nocase {^x} $line]} continue
         set words [split [regsub -all {\s+} [string trim $line] " "]]
         set model [lsearch -regexp $words {^sky130_fd_pr__}]
-        set params {W 0 L 0 nf 1}
+        set params {W 0 L 0 nf 1 m 1 mult 1 MF 1}
         foreach word [lrange $words $model+1 end] {
             if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set params $key $value }
         }
-        dict set devices [string tolower [lindex $words 0]] [list \
+        set name [regsub -all {\[(\d+)\]} [string tolower [lindex $words 0]] {_\1}]
+        dict set devices $name [list \
             [string range [lindex $words $model] 14 end] \
             [dict get $params W] [dict get $params L] [dict get $params nf] \
-            [lrange $words 1 $model-1]]
+            [lrange $words 1 $model-1] \
+            [expr {[dict get $params m] * [dict get $params mult] * [dict get $params MF]}]]
     }
     return [list $devices $ports]
 }
 
 # Compares the drawn devices with the netlist and prints one line for each difference.
+# Copies made with m, mult or MF share one mismatch draw, so every ratioed device has to be
+# separate instances and a count above 1 is a difference.
 proc check_netlist {cell devices} {
     set drawn $::drawn
     set differences 0
     dict for {name device} $devices {
-        lassign $device type w l nf nets
+        lassign $device type w l nf nets copies
+        if {$copies != 1} {
+            puts "netlist $cell: $name has $copies copies in one instance"
+            incr differences
+        }
         if {![dict exists $drawn $name]} {
             puts "netlist $cell: $name is not drawn"
             incr differences
@@ -814,8 +825,7 @@ set y [section $y {
 }]
 
 # GUARD FOLLOWER
-# The two input stacks alternate unit by unit, and the mirror's two devices sit side by side
-# on one row pair; MS_FP2's three extra fingers set GUARD's offset above S.
+# The two input stacks alternate unit by unit in one row.
 set stacks {}
 foreach unit {1 2 3 4} {
     set a_top [expr {$unit == 1 ? "FMIR" : "FA_[expr {$unit - 1}]"}]
@@ -827,15 +837,39 @@ foreach unit {1 2 3 4} {
 }
 set tail [concat {{xms_fe nfet_01v8 0.42 4 1 {FTAIL FT_0} FIRED}} \
     [series xms_ft nfet_01v8 0.42 8 FT_0 FT_ VSS VB 16]]
-# pads alternate VIN and the drain, VIN at both ends for an even finger count
-proc finger_pads {drain nf} {
-    set pads {}
-    for {set pad 0} {$pad <= $nf} {incr pad} { lappend pads [expr {$pad % 2 ? $drain : "VIN"}] }
-    return $pads
+set y [section $y [concat [rows_of VSS $stacks 4] [rows_of VSS $tail 6]]]
+
+# FOLLOWER MIRROR
+# The 40 units of MS_FP1 (A) and 43 of MS_FP2 (B) alternate in five rows. Every row reads the
+# same from both ends and the rows mirror top to bottom, so both centroids fall on the block's
+# centre. The 16-unit rows are indented by half a unit pitch to centre them on the 17-unit rows,
+# and each unit's drain faces the row's centre.
+set mirror_rows {
+    BABABABABABABABAB
+    ABABABABBABABABA
+    BABABABABABABABAB
+    ABABABABBABABABA
+    BABABABABABABABAB
 }
-set mirror [list VIN [list [list xms_fp1 pfet_01v8 80 1 40 [finger_pads FMIR 40] FMIR]] \
-    VIN [list [list xms_fp2 pfet_01v8 86 1 43 [finger_pads GUARD 43] FMIR]]]
-set y [section $y [concat [rows_of VSS $stacks 4] [rows_of VSS $tail 6] $mirror]]
+set probe [place pfet_01v8 xms_fp_probe 2 1 1 -1000 -1000]
+lassign [dict get $probe box] x1 y1 x2 y2
+set unit_pitch [expr {$x2 - $x1 + 1.0}]
+select cell xms_fp_probe
+delete
+set count {A 0 B 0}
+foreach pattern $mirror_rows {
+    set length [string length $pattern]
+    set devices {}
+    for {set i 0} {$i < $length} {incr i} {
+        set side [string index $pattern $i]
+        lassign [expr {$side eq "A" ? {xms_fp1_ FMIR} : {xms_fp2_ GUARD}}] prefix drain
+        set pads [expr {2 * $i < $length - 1 ? [list VIN $drain] : [list $drain VIN]}]
+        lappend devices [list $prefix[dict get $count $side] pfet_01v8 2 1 1 $pads FMIR]
+        dict incr count $side
+    }
+    set indent [expr {(17 - $length) * $unit_pitch / 2.0}]
+    set y [row $devices $y VIN 1.0 $indent]
+}
 
 # SAMPLER CAPACITORS
 # C_S and C_K are one common-centroid array of units xcr_s1, xcr_s2, ... and xcr_k1, ...;
@@ -843,7 +877,8 @@ set y [section $y [concat [rows_of VSS $stacks 4] [rows_of VSS $tail 6] $mirror]
 set y [mim_array $y xcr_ 6 6 {{S 22 S VSS} {K 3 S KBOT}}]
 
 # RELEASE COMPARATOR
-# The boosted pair and the lvt hold pair decide on the same output Y.
+# The boosted pair and the lvt hold pair decide on the same output Y. MR_FD sits between the
+# two units of MR_HT.
 set y [section $y {
     VSS {
         {xmr_m1 nfet_01v8 2 1 1 {X1 CS} VIN}
@@ -873,10 +908,11 @@ set y [section $y {
         {xmr_p2 pfet_01v8_lvt 1 1 1 {VQ Y} X2}
         {xmr_l2 pfet_01v8_lvt 1 1 1 {VIN X2} X2}
         {xmr_fq pfet_01v8 0.42 2 1 {VQ VIN} FD}
-        {xmr_fd pfet_01v8 0.42 1 1 {VIN FD} FD}
     }
     VIN {
-        {xmr_ht pfet_01v8 0.84 1 2 {VIN HTAIL VIN} FD}
+        {xmr_ht_0 pfet_01v8 0.42 1 1 {VIN HTAIL} FD}
+        {xmr_fd pfet_01v8 0.42 1 1 {VIN FD} FD}
+        {xmr_ht_1 pfet_01v8 0.42 1 1 {HTAIL VIN} FD}
         {xmr_h1 pfet_01v8_lvt 1 1 1 {Y HTAIL} VIN}
         {xmr_h2 pfet_01v8_lvt 1 1 1 {HTAIL ND} S}
         {xmr_yf pfet_01v8 0.42 1 1 {VIN Y} RELB}
@@ -892,13 +928,15 @@ set y [section $y {
 # RELEASE BIAS
 # VB is set by leakage alone. Its n+ area stays on the inner pads of MR_RL, no more than the
 # schematic counts: with VB on the outer pads VB sat 3 mV low and the decision latch came
-# up set at fast_hot. The one-shot current comes from four long pMOS into MR_BD.
+# up set at fast_hot. The one-shot current comes from four long pMOS into MR_BD, which sits
+# between the two units of MR_BO.
 set trickle [series xmr_t nfet_01v8 0.42 8 F T VSS VB 8]
 set y [section $y [concat {
     VSS {
         {xmr_rl nfet_01v8 80 0.5 4 {VIN VB VIN VB VIN} VB}
-        {xmr_bo nfet_01v8 2 1 1 {BD VSS} BG}
+        {xmr_bo_0 nfet_01v8 1 1 1 {BD VSS} BG}
         {xmr_bd nfet_01v8 1 1 1 {VSS BG} BG}
+        {xmr_bo_1 nfet_01v8 1 1 1 {VSS BD} BG}
     }
 } [rows_of VSS $trickle 4] {
     VIN {
