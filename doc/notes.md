@@ -433,6 +433,72 @@ DRC, LVS and the sampler ratio row on the extracted comparator and sncd. Its box
   that copy met every row but the release delay. The layout key stays out of the project's
   configuration until the release part is settled.
 
+#### Ratioed devices as unit instances
+
+The kit's mismatch models give each instance one draw, so a ratio drawn as one device with more
+fingers gives each side a single draw and does not spread as the silicon would. The comparator's
+three ratios are now drawn as separate instances of one unit size.
+
+| device | before | now | ratio against |
+|---|---|---|---|
+| MS_FP1 | pfet_01v8 80 / 1, 40 fingers | `MS_FP1[39:0]`, 40 units of 2 / 1 | MS_FP2 |
+| MS_FP2 | pfet_01v8 86 / 1, 43 fingers | `MS_FP2[42:0]`, 43 units of 2 / 1 | MS_FP1 |
+| MR_HT | pfet_01v8 0.84 / 1, 2 fingers | `MR_HT[1:0]`, 2 units of 0.42 / 1 | MR_FD, 0.42 / 1 |
+| MR_BO | nfet_01v8 2 / 1 | `MR_BO[1:0]`, 2 units of 1 / 1 | MR_BD, 1 / 1 |
+
+- xschem netlists a vectored instance as one device per unit (XMS_FP1[0] to XMS_FP1[39]), and a
+  single-bit label on a pin reaches every unit. The comparator netlist holds 296 devices against
+  213, each with mult=1 and m=1.
+- The layout script draws XMS_FP1[7] as xms_fp1_7, because Magic reads brackets in a cell use as
+  an array index. Its netlist check now also reports any device whose m, mult or MF is above 1.
+- The MS_FP1 (A) and MS_FP2 (B) units alternate in five rows of 17, 16, 17, 16 and 17 units. A
+  long row runs BABA and ends on B, and a short row runs ABABABAB BABABABA. Each row reads the
+  same from both ends, the rows mirror top to bottom and the short rows are indented by half a
+  unit pitch, so both centroids fall on the centre of the group. Each unit's drain faces the
+  centre of its row. The mirror drawn side by side, an open point of the sampler hold, is closed.
+  The input stacks still alternate unit by unit in one row.
+- MR_FD sits between the two MR_HT units, and MR_BD between the two MR_BO units.
+- The comparator grows from 104.9 x 638.7 um to 104.9 x 667.9 um.
+- Separate units share no diffusion, so the drain and source areas of MS_FP1 and MS_FP2 double,
+  to 0.58 um2 a unit against about 0.29 um2 a finger before. The schematic carries the unit
+  values, which are also what Magic extracts.
+
+Schematic comparator bench, `signoff sim signoff/leiharvestgate.toml comparator --corner CORNER`,
+on an untouched checkout of c5ebd57 (before) and with the units (after):
+
+| row | limit | tt before | tt after | slow_cold before | slow_cold after | fast_hot before | fast_hot after |
+|---|---|---|---|---|---|---|---|
+| comparator_release_delay (us) | at most 1 | 0.526 | 0.524 | 0.897 | 0.945 | 0.491 | 0.457 |
+| comparator_decision (us) | at most 1000 | -514 | -513 | -2853 | -2855 | -269 | -268 |
+| comparator_ramp_current (nA) | at most 2.5 | 0.570 | 0.671 | 0.189 | 0.544 | 1.232 | 1.238 |
+| sampler_ratio | 0.86 to 0.90, tt 0.87 to 0.89 | 0.8829 | 0.8864 | 0.8824 | 0.8940 | 0.8850 | 0.8852 |
+| oneshot_width (us) | 50 to 200 | 93 | 93 | 200 | 200 | 51 | 51 |
+| comparator_idle (pA) | at most 15, tt only | 2.33 | 2.43 | 0.26 | 0.32 | 63.8 | 64.2 |
+
+Every row is met where it applies. The bench prints comparator_idle and the typical sampler
+ratio at every corner, but both are tt rows.
+
+The sampler ratio moves with the bench's reading of VIN, not with S. A probe copy of the bench at
+slow_cold that dumps the waveforms (run through a scratch configuration in build/probe) shows
+VIN at 1.1865 V as FIRED crosses 0.55 V and S holding 1.04695 V in both designs, a ratio of
+0.8824. The bench reads VIN `at=$&tfired`, and `$&` passes the time with six digits. FIRED
+crossed at 2.6729849 s before and at 2.6729746 s after, and both became 2.67298 s. That is before
+the edge in the first run and 5.4 us after it in the second, when the bench's own drop has taken
+VIN to 1.1711 V. At tt S reads 1.1172 V against 1.1173 V, and a probe with the old per-finger
+diffusion areas on the units read 0.8829, as before. Reading VIN with `when` at the FIRED
+crossing, as sheld is read, would remove the step. The bench is not changed here.
+
+The peak of the ramp current also moves between runs: the same tt probe read 0.520 nA against
+0.570 before and 0.671 after. Its rise to 0.544 nA at slow_cold is not traced.
+
+`signoff run signoff/comparator.toml` at 978b357 ends with SIGNOFF PASS, in 25.5 minutes. DRC and
+LVS are clean, and the extracted comparator reads a sampler ratio of 0.8867 (tt), 0.8903
+(slow_cold) and 0.8968 (fast_hot), against 0.887, 0.886 and 0.895 in the CI run of aa4d76d. At
+fast_hot that is 0.003 under the bar, less than the bench's rounding of the FIRED time can move a
+reading. The same extracted runs print a release delay of 2.6, 4.7 and 1.8 us and a one-shot of
+93, 209 and 50 us, which this configuration does not judge. The planted fault, regenerated
+against the new drawing, reads 0.9245, 0.9290 and 0.9339 and fails the sampler ratio row.
+
 ### Whole circuit with the drawn comparator
 
 With the comparator's layout key added to a scratch copy of the sign-off configuration, a whole
