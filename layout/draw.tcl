@@ -877,48 +877,49 @@ foreach pattern $mirror_rows {
 set y [mim_array $y xcr_ 6 6 {{S 22 S VSS} {K 3 S KBOT}}]
 
 # RELEASE COMPARATOR
-# The boosted pair and the lvt hold pair decide on the same output Y. MR_FD sits between the
-# two units of MR_HT.
+# The boosted pair and the lvt hold pair decide on the same output Y. The devices on Y, the
+# slowest node, sit leftmost in two adjacent rows, so that its tracks and its left column stay
+# short. MR_FD sits between the two units of MR_HT.
 set y [section $y {
     VSS {
+        {xmr_yr nfet_01v8 0.42 4 1 {VSS Y} FIREDB}
+        {xmr_hc nfet_01v8 0.42 4 1 {Y VSS} ND}
+        {xmr_n2 nfet_01v8 1 1 1 {NS Y} NM}
+        {xmr_n1 nfet_01v8 1 1 1 {NM NS} NM}
+        {xmr_ne nfet_01v8 1 1 1 {NS VSS} FIRED}
+        {xmr_hn nfet_01v8 0.42 4 1 {ND VSS} ND}
         {xmr_m1 nfet_01v8 2 1 1 {X1 CS} VIN}
         {xmr_m2 nfet_01v8 2 1 1 {CS X2} S}
-        {xmr_n1 nfet_01v8 1 1 1 {NM NS} NM}
-        {xmr_n2 nfet_01v8 1 1 1 {NS Y} NM}
-        {xmr_ne nfet_01v8 1 1 1 {NS VSS} FIRED}
-        {xmr_ts nfet_01v8 1 1 1 {CS CT} FIRED}
-        {xmr_fc nfet_01v8 2 0.5 1 {CT F} VB}
-        {xmr_be nfet_01v8 1 0.5 1 {CT BD} BOOST}
-        {xmr_fz nfet_01v8 0.42 0.5 1 {F VSS} FIREDB}
-    }
-    VSS {
-        {xmr_fc2 nfet_01v8 0.42 2 1 {F FE} VB}
-        {xmr_ts2 nfet_01v8 0.42 1 1 {FE FD} FIRED}
-        {xmr_hn nfet_01v8 0.42 4 1 {ND VSS} ND}
-        {xmr_hc nfet_01v8 0.42 4 1 {VSS Y} ND}
-        {xmr_yr nfet_01v8 0.42 4 1 {Y VSS} FIREDB}
         {xmr_on1 nfet_01v8 0.42 1 1 {RELB OX} Y}
         {xmr_on2 nfet_01v8 0.42 1 1 {OX VSS} EN}
         {xmr_rn nfet_01v8 0.42 1 1 {VSS REL} RELB}
     }
     VIN {
-        {xmr_l1 pfet_01v8_lvt 1 1 1 {X1 VIN} X1}
-        {xmr_p1 pfet_01v8_lvt 1 1 1 {NM VQ} X1}
-        {xmr_hq pfet_01v8 1 0.35 1 {VQ VIN} SHOTEND}
-        {xmr_p2 pfet_01v8_lvt 1 1 1 {VQ Y} X2}
-        {xmr_l2 pfet_01v8_lvt 1 1 1 {VIN X2} X2}
-        {xmr_fq pfet_01v8 0.42 2 1 {VQ VIN} FD}
-    }
-    VIN {
-        {xmr_ht_0 pfet_01v8 0.42 1 1 {VIN HTAIL} FD}
-        {xmr_fd pfet_01v8 0.42 1 1 {VIN FD} FD}
-        {xmr_ht_1 pfet_01v8 0.42 1 1 {HTAIL VIN} FD}
-        {xmr_h1 pfet_01v8_lvt 1 1 1 {Y HTAIL} VIN}
-        {xmr_h2 pfet_01v8_lvt 1 1 1 {HTAIL ND} S}
         {xmr_yf pfet_01v8 0.42 1 1 {VIN Y} RELB}
+        {xmr_h1 pfet_01v8_lvt 1 1 1 {Y HTAIL} VIN}
+        {xmr_p2 pfet_01v8_lvt 1 1 1 {VQ Y} X2}
+        {xmr_h2 pfet_01v8_lvt 1 1 1 {HTAIL ND} S}
+        {xmr_p1 pfet_01v8_lvt 1 1 1 {NM VQ} X1}
+        {xmr_l1 pfet_01v8_lvt 1 1 1 {X1 VIN} X1}
+        {xmr_l2 pfet_01v8_lvt 1 1 1 {VIN X2} X2}
         {xmr_op1 pfet_01v8 0.42 0.35 1 {VIN RELB} Y}
         {xmr_op2 pfet_01v8 0.42 0.35 1 {RELB VIN} EN}
         {xmr_rp pfet_01v8 1 0.35 1 {VIN REL} RELB}
+    }
+    VIN {
+        {xmr_hq pfet_01v8 1 0.35 1 {VQ VIN} SHOTEND}
+        {xmr_fq pfet_01v8 0.42 2 1 {VQ VIN} FD}
+        {xmr_ht_0 pfet_01v8 0.42 1 1 {VIN HTAIL} FD}
+        {xmr_fd pfet_01v8 0.42 1 1 {VIN FD} FD}
+        {xmr_ht_1 pfet_01v8 0.42 1 1 {HTAIL VIN} FD}
+    }
+    VSS {
+        {xmr_ts nfet_01v8 1 1 1 {CS CT} FIRED}
+        {xmr_fc nfet_01v8 2 0.5 1 {CT F} VB}
+        {xmr_be nfet_01v8 1 0.5 1 {CT BD} BOOST}
+        {xmr_fz nfet_01v8 0.42 0.5 1 {F VSS} FIREDB}
+        {xmr_fc2 nfet_01v8 0.42 2 1 {F FE} VB}
+        {xmr_ts2 nfet_01v8 0.42 1 1 {FE FD} FIRED}
     }
     mim {
         {xcr_f 32 32 F VIN}

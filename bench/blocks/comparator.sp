@@ -64,7 +64,9 @@ let tsnap = tfired - 10u
 meas tran iramp max ivin from=0.01 to=$&tsnap
 meas tran vfire find v(vin) at=$&tswap
 meas tran ireset avg ivin from=$&tfall to=$&treset
-meas tran vsampled find v(vin) at=$&tfired
+* VIN is read at FIRED's crossing itself, since $&tfired would round it by up to 10 us,
+* when the bench has begun to lower VIN.
+meas tran vsampled find v(vin) when v(xdut.fired)=0.55 rise=1
 let tlate = tfired + 5u
 * S equals VIN up to the fire, and ngspice interpolates a crossing from the last point
 * before td, so VIN less S is lifted by 1 V before tlate.

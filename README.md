@@ -160,6 +160,24 @@ writes it.
   fast finish sensed by two small replicas. After BOOST static CMOS holds the gates at VSS, and DRV
   falling pulls them back to VIN within 0.4 us.
 
+## Model
+
+The Python model in `model/` gives the fire level as the sum of the string's gate-source voltages
+at the latch's trip current over the mirror gain, V_fire = sum of Vgs_i(I_T / a), and the release
+level as the sampler ratio times V_fire less the VIN slope times the release delay. The model
+bench (`python3 -m model.bench`, run by the sign-off at each corner) takes every parameter from
+block runs at that corner: each string device's Vgs against the string current at 0, 27 and
+70 C, the mirror gain, the trip current against VIN on a 0.5 V/s ramp, the latch's own current,
+and the comparator bench's sampler ratio, release delay and VIN slope. It prints its error against
+the fire level of the whole circuit on a forced ramp, which the rows model_fire_l and model_fire_h
+hold to 3%. It also gives the level from 0 to 70 C, a Monte Carlo of the spread measured on 12
+seeded mismatch runs of the string and latch, the threshold noise (an estimate from `.noise` at
+the latch's OUT1, integrated from 0.1 Hz to the decision node's bandwidth), the idle current, and
+the burst interval and fires to fill for 1 nA into 2.2 uF with a 0.7 uF second stage. Each run
+writes `model.json` in its run folder, which the datasheet reads.
+
+## Top level and layout
+
 The top level `spice/leiharvestgate.spice` instantiates the five cells, with estimated wire loads
 on the nets that leave the drawn blocks. `layout/draw.tcl` draws the stack, mirror, sncd and
 comparator in Magic (plots in `doc/layout_stack.png`, `doc/layout_mirror.png`, `doc/layout_sncd.png`,
@@ -184,7 +202,7 @@ Two commands do all the set-up and work from a clean clone:
 
 ```
 make layout  # draws the stack, mirror, sncd and comparator into build/layout/*.gds
-make test    # runs the tests of the measurement code and of the cycle bench's stop logic
+make test    # runs the tests of the measurements, the stop logic, the model and the datasheet generator
 ```
 
 `make signoff` runs the whole sign-off of the circuit, `signoff run signoff/BLOCK.toml` the DRC,
@@ -208,8 +226,9 @@ comparator takes about 12 minutes of one core.
 | `spice/` | the hand-written top level |
 | `bench/` | ngspice decks of the whole circuit (`cycle`, `idle`, `drop`, `accumulate`, `late`, `twostage`) and of each block (`blocks/`) |
 | `measure/` | crossing and level measurements run after the decks, and the cycle plot |
-| `tests/` | pytest tests of the measurements and of the cycle bench's stop logic, and the planted layout and circuit faults (`tests/faults/`) |
+| `model/` | the Python model of the fire and release levels, its block runs (`decks/`) and the model bench |
+| `tests/` | pytest tests of the measurements, the cycle bench's stop logic, the model and the datasheet generator, and the planted layout and circuit faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits, the configurations of the drawn blocks and the pending list |
 | `crossings/` | the configuration of the crossing corners run by `make crossings` |
-| `doc/` | design notes, review table, plot |
-| `tools/` | the generators of the results table above, the layout plots and `doc/crossings.md` |
+| `doc/` | datasheet, design notes, review table, plots |
+| `tools/` | the generators of the results table above, the datasheet and its plots, the layout plots and `doc/crossings.md` |

@@ -1231,3 +1231,23 @@ temperatures 0, 27 and 70 C that the bench sweeps.
 The latch's own current for the idle model comes from a separate run of the same deck in which VIN
 steps from 0.8 to 1.6 V and holds each step for 1.5 s, because the current drawn on the ramp is
 lower than the settled one (40 pA against 70 pA at 1.0 V, tt 27 C).
+
+### Release comparator drawn tighter, first step
+
+The drawn comparator's release comes late because its high-impedance nets carry wiring of the
+same order as their devices. A probe copy of the comparator bench that times each node of the
+release path after VIN crosses S (`signoff sim` through a scratch copy of the configuration with
+the comparator's layout key, tt) put the delay in the front end: with the drawing of c5ebd57 RELB
+flips 2.17 us after the crossing and DRV falls 0.35 us later, against 0.45 and 0.07 us on the
+schematic. Y carried 29.8 fF of wiring, X1 12.0 fF, X2 17.1 fF and NM 14.8 fF, because the
+devices on Y sat in four rows and every release net ran to a column left of the rows.
+
+The release section now holds the devices on Y leftmost in two adjacent rows (the nMOS row and the
+lvt row above it), with the bias devices in the rows after them. Y's wiring fell to 22.9 fF while
+X1, X2 and NM rose to 19 to 22 fF, and the extracted release delay in the comparator bench read
+1.93 us at tt (from 2.52), 3.46 us at slow_cold and 1.34 us at fast_hot. The schematic itself
+reads 0.90 us at slow_cold, so no drawing alone brings the drawn comparator under the 1 us row
+there: the one-shot's bias current would have to rise as well, and with it the charge drawn in
+each fire. The one-shot of the drawn comparator reads 209 us at slow_cold and 50 us at fast_hot
+in the same runs, against 50 to 200 us. The whole circuit therefore keeps the comparator's
+schematic, and the item stays on the pending list.
