@@ -182,9 +182,9 @@ The top level `spice/leiharvestgate.spice` instantiates the five cells, with est
 on the nets that leave the drawn blocks. `layout/draw.tcl` draws the stack, mirror, sncd and
 comparator in Magic (plots in `doc/layout_stack.png`, `doc/layout_mirror.png`, `doc/layout_sncd.png`,
 `doc/layout_comparator.png`, written by `tools/layout_png.py` through `make plots`; all four are of
-the drawing made by the layout script of commit 3ddf42b). The whole
-circuit simulates the comparator from its schematic, because with it extracted the release comes
-1.9 to 4.3 us after VIN crosses S (see the pending list), and the gate stays schematic. The design
+the drawing made by the layout script of commit 350be12). The whole circuit simulates the
+comparator from its schematic, because extracted its release delay reads 1.3 to 3.5 us against
+1 us (see the pending list), and the gate stays schematic. The design
 notes in `doc/notes.md` record each failure met on the way and the open problems, and
 `doc/design_review.rst` keeps the review findings and the run that covers each.
 

@@ -1243,7 +1243,8 @@ schematic. Y carried 29.8 fF of wiring, X1 12.0 fF, X2 17.1 fF and NM 14.8 fF, b
 devices on Y sat in four rows and every release net ran to a column left of the rows.
 
 The release section now holds the devices on Y leftmost in two adjacent rows (the nMOS row and the
-lvt row above it), with the bias devices in the rows after them. Y's wiring fell to 22.9 fF while
+lvt row above it), with the bias devices in the rows after them. Tried on the drawing of c5ebd57,
+before the ratioed devices became unit instances, Y's wiring fell to 22.9 fF while
 X1, X2 and NM rose to 19 to 22 fF, and the extracted release delay in the comparator bench read
 1.93 us at tt (from 2.52), 3.46 us at slow_cold and 1.34 us at fast_hot. The schematic itself
 reads 0.90 us at slow_cold, so no drawing alone brings the drawn comparator under the 1 us row
