@@ -793,8 +793,9 @@ def areas_of(run, blocks=None):
     areas = {"drawn": [], "gate": device_area(run.folder / "netlists" / "gate.schematic.spice")}
     for block in DRAWN:
         folder = blocks / block
-        areas["drawn"].append((block, block_area(block, folder),
-                               identity(folder, f"signoff run signoff/{block}.toml --only lvs")))
+        report = json.loads((folder / "report.json").read_text()) if (folder / "report.json").exists() else {}
+        command = f"signoff run signoff/{block}.toml" + (" --only lvs" if report.get("not_run") else "")
+        areas["drawn"].append((block, block_area(block, folder), identity(folder, command)))
     return areas
 
 
