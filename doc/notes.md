@@ -1202,6 +1202,9 @@ device with the union of both sides' changes against 41899aa and matched on all 
   latch's trip current falls to 11 pA at 70 C against a string that still conducts, so both ranges
   fire near 0.6 V and release at once: the Q units are nMOS and the string is mostly pMOS, and
   a skewed process moves them apart.
+  The rerun at a57a2bc, with the comparator's ratioed devices as unit instances, finds the same
+  misses. The fs 0 C release delay reads 1.22 us (1.12 before), and at fast_hot the range L
+  releases of the 20 samples overshoot S by up to 4.39% (3.54 before) in 6 of 40.
 
 ## Model
 
