@@ -117,36 +117,36 @@ C {lab_pin.sym} 2980 500 0 0 {name=l70 lab=ENB}
 C {lab_pin.sym} 3020 530 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 3020 500 0 1 {name=l72 lab=VSS}
 T {enable inverter} 3090 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MP1 L=0.45 W=8.0 nf=10 mult=1 ad=1.16 pd=10.9 as=1.392 ps=13.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MP1[9:0] L=0.45 W=0.8 nf=1 mult=1 ad=0.232 pd=2.18 as=0.232 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l73 lab=VIN}
 C {lab_pin.sym} -20 750 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 20 780 0 1 {name=l75 lab=PB}
 C {lab_pin.sym} 20 750 0 1 {name=l76 lab=VIN}
-T {narrow fingers and short L leave headroom at 0.85 V ss 0 C} 90 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=MP2 L=0.45 W=2.4 nf=3 mult=1 ad=0.464 pd=4.36 as=0.464 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ten units of 0.8 um, narrow and short to leave headroom at 0.85 V ss 0 C} 90 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 750 0 0 {name=MP2[2:0] L=0.45 W=0.8 nf=1 mult=1 ad=0.232 pd=2.18 as=0.232 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 720 0 1 {name=l77 lab=VIN}
 C {lab_pin.sym} 580 750 0 0 {name=l78 lab=PB}
 C {lab_pin.sym} 620 780 0 1 {name=l79 lab=REF}
 C {lab_pin.sym} 620 750 0 1 {name=l80 lab=VIN}
-T {0.3 of MP1, so MB at 7 units leaves UT ln 2.1 across MR1 and MR2} 690 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MP3 L=0.45 W=2.4 nf=3 mult=1 ad=0.464 pd=4.36 as=0.464 ps=4.36 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {three units, 0.3 of MP1, so MB at 7 units leaves UT ln 2.1 across MR1 and MR2} 690 725 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MP3[2:0] L=0.45 W=0.8 nf=1 mult=1 ad=0.232 pd=2.18 as=0.232 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 1 {name=l81 lab=VIN}
 C {lab_pin.sym} 1180 750 0 0 {name=l82 lab=PB}
 C {lab_pin.sym} 1220 780 0 1 {name=l83 lab=SLOPE}
 C {lab_pin.sym} 1220 750 0 1 {name=l84 lab=VIN}
-T {small copy into the slope diode, the ramp gain sits in MNR} 1290 725 0 0 0.2 0.2 {}
+T {three units, small copy into the slope diode, the ramp gain sits in MNR} 1290 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MA L=1.8 W=1.2 nf=1 mult=1 ad=0.348 pd=2.98 as=0.348 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 720 0 1 {name=l85 lab=REF}
 C {lab_pin.sym} 1780 750 0 0 {name=l86 lab=REF}
 C {lab_pin.sym} 1820 780 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l88 lab=VSS}
 T {weak-inversion unit} 1890 725 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=MB L=1.8 W=8.4 nf=7 mult=1 ad=1.392 pd=11.92 as=1.392 ps=11.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=MB[6:0] L=1.8 W=1.2 nf=1 mult=1 ad=0.348 pd=2.98 as=0.348 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 720 0 1 {name=l89 lab=PB}
 C {lab_pin.sym} 2380 750 0 0 {name=l90 lab=REF}
 C {lab_pin.sym} 2420 780 0 1 {name=l91 lab=X}
 C {lab_pin.sym} 2420 750 0 1 {name=l92 lab=VSS}
-T {7 units at 3.3 times the MA current} 2490 725 0 0 0.2 0.2 {}
+T {7 separate units of MA's size at 3.3 times the MA current} 2490 725 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=MR1 L=20 W=0.45 nf=1 mult=1 ad=0.1305 pd=1.48 as=0.1305 ps=1.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 720 0 1 {name=l93 lab=X}
 C {lab_pin.sym} 2980 750 0 0 {name=l94 lab=EN}
@@ -195,12 +195,12 @@ C {lab_pin.sym} -20 1250 0 0 {name=l122 lab=ENB}
 C {lab_pin.sym} 20 1280 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l124 lab=VSS}
 T {clears SLOPE while the reference is off} 90 1225 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MNR L=1.8 W=19.2 nf=16 mult=1 ad=2.784 pd=23.84 as=3.132 ps=26.82 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MNR[15:0] L=1.8 W=1.2 nf=1 mult=1 ad=0.348 pd=2.98 as=0.348 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1220 0 1 {name=l125 lab=PG}
 C {lab_pin.sym} 580 1250 0 0 {name=l126 lab=SLOPE}
 C {lab_pin.sym} 620 1280 0 1 {name=l127 lab=DRVB}
 C {lab_pin.sym} 620 1250 0 1 {name=l128 lab=VSS}
-T {16 units of MD pull PG against CM, 160 nA at 1.1 V, tt} 690 1225 0 0 0.2 0.2 {}
+T {16 separate units of MD pull PG against CM, 160 nA at 1.1 V, tt} 690 1225 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MQ L=0.35 W=0.9 nf=1 mult=1 ad=0.261 pd=2.38 as=0.261 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1220 0 1 {name=l129 lab=VIN}
 C {lab_pin.sym} 1180 1250 0 0 {name=l130 lab=PG}

@@ -1255,3 +1255,15 @@ there: the one-shot's bias current would have to rise as well, and with it the c
 each fire. The one-shot of the drawn comparator reads 209 us at slow_cold and 50 us at fast_hot
 in the same runs, against 50 to 200 us. The whole circuit therefore keeps the comparator's
 schematic, and the item stays on the pending list.
+
+### Gate driver mirrors as unit instances
+
+The gate driver's current mirrors were single instances with more fingers (MP1 10, MP2 and MP3 3,
+MB 7 and MNR 16 fingers against unit devices MA and MD), so each side of a ratio took one mismatch
+draw. They are now separate unit instances of the unit's own size. Each unit carries its own
+drain and source area, as a drawing of separate devices would, so the junctions on PG, X and PB
+grew. In the sign-off run of the change the gate's off current at fast_hot rose from 17.7 to
+22.5 pA (0.91 pA tt, 0.42 pA slow_cold). Against the CI run of 9c1334a the forced closing swing
+moved by up to 10% (14.3 to 23.4 us), the release overshoot by up to 12% (0.08 to 0.89% of the
+fire level), and the largest ramp current in range H at tt from 0.57 to 0.69 nA. Every row other
+than gate_off stayed where it was against its limit.
