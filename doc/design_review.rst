@@ -171,3 +171,9 @@ named in the README's results table.
      - The 90% point is a second run from 0 V, and the bench stops with an error unless FIRE is low
        and VOUT under 20 mV in its window.
      - ``iq_l``, ``iq_h`` and their typical and hot rows
+   * - D1
+     - VIN ramped fast from zero fires the gate below the fire level; the extracted comparator
+       releases over 20% below fire at slow_cold when VIN falls slowly after the one-shot.
+     - Wording
+     - Datasheet and pending list say so.
+     - No bench

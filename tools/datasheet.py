@@ -469,8 +469,10 @@ def document(run, runs, areas):
         "",
         "## Operating conditions",
         "",
-        "The figures below were simulated at the sign-off corners of the specification. VIN ramps from "
-        "zero in every whole-circuit testbench, and the top of the VIN range stands for the supply corner.",
+        "The figures below were simulated at the sign-off corners of the specification, and the top of the "
+        "VIN range stands for the supply corner. Start-up holds with VIN charged from zero by the testbenches' "
+        "5 nA into 10 nF. A much faster ramp from zero, such as VIN switched on from a supply, fires the gate "
+        "below the fire level, so VIN must be charged by the harvester.",
         "",
         "| Corner | Process | Temperature (C) | VIN range (V) | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -625,6 +627,8 @@ def document(run, runs, areas):
                     "every corner", "gate_off", "corners"),
         "",
         "## Start-up",
+        "",
+        "These rows hold only for VIN charged from zero as stated under Operating conditions.",
         "",
         *SINGLE_HEAD,
         rows_single(run, table, "Peak VOUT before the first fire", "cycle, every corner", "startup_vout_corners", "corners", 1e6, "uV"),

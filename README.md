@@ -184,7 +184,8 @@ comparator in Magic (plots in `doc/layout_stack.png`, `doc/layout_mirror.png`, `
 `doc/layout_comparator.png`, written by `tools/layout_png.py` through `make plots`; all four are of
 the drawing made by the layout script of commit 350be12). The whole circuit simulates the
 comparator from its schematic, because extracted its release delay reads 1.3 to 3.5 us against
-1 us (see the pending list), and the gate stays schematic. The design
+1 us and, extracted in the whole circuit, it also releases more than 20% below fire at slow_cold
+when VIN falls slowly after the one-shot (see the pending list); the gate stays schematic. The design
 notes in `doc/notes.md` record each failure met on the way and the open problems, and
 `doc/design_review.rst` keeps the review findings and the run that covers each.
 
